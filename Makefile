@@ -1,0 +1,36 @@
+# baobab-vref build
+
+PDK ?= ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))
+NETLISTS := $(BLOCKS:%=build/cells/%.spice)
+PYTHON ?= python3
+
+.PHONY: all schematics netlists seq test clean
+
+all: netlists seq
+
+# Place each block description as an xschem schematic and symbol
+schematics: $(BLOCKS:%=cells/%.sch)
+
+cells/%.sch cells/%.sym: flow/schematics/%.txt flow/sch_place.py
+	$(PYTHON) flow/sch_place.py $< cells
+
+# Netlist the leaf schematics with the kit's xschemrc
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	cd cells && xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(CURDIR)/build/cells $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Build the sequencer's d_cosim library and gate-level netlist
+seq:
+	bash flow/build_seq.sh
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -8,6 +8,7 @@ NETLISTS := $(BLOCKS:%=build/cells/%.spice)
 PYTHON ?= python3
 
 .PHONY: all schematics netlists seq test clean
+.SECONDARY:
 
 all: netlists seq
 

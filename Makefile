@@ -23,7 +23,7 @@ netlists: $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $(HOME)/.xschem
-	cd cells && xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(CURDIR)/build/cells $*.sch
+	cd cells && xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x -o $(CURDIR)/build/cells $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # Build the sequencer's d_cosim library and gate-level netlist

@@ -1,0 +1,8 @@
+* Supply, enable and clock through their source impedance
+
+.param ten=1u
+vvdd VDD 0 {vdd}
+ven en_src 0 PULSE(0 {vdd} {ten} 5n 5n 1 2)
+ren en_src EN 1k
+vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+rclk clk_src CLK 1k

@@ -1,0 +1,20 @@
+* VREF at both ends of the supply range
+
+.include macro.spice
+.include drive.spice
+.include ../netlist/vref_seq_cosim.spice
+
+.save v(VREF) v(VDD)
+.control
+alter vvdd dc=1.08
+alter ven pulse = [ 0 1.08 1u 5n 5n 1 2 ]
+alter vclk pulse = [ 0 1.08 0.5u 5n 5n 0.495u 1u ]
+tran 10n 30u
+wrdata line_low.txt v(VREF) v(VDD)
+destroy all
+alter vvdd dc=1.32
+alter ven pulse = [ 0 1.32 1u 5n 5n 1 2 ]
+alter vclk pulse = [ 0 1.32 0.5u 5n 5n 0.495u 1u ]
+tran 10n 30u
+wrdata line_high.txt v(VREF) v(VDD)
+.endc

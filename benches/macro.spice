@@ -1,0 +1,17 @@
+* Macro under test with its next-stage load
+
+.include ../netlist/vref_top.spice
+.include ../build/cells/vref_pgate.spice
+.include ../build/cells/vref_bias.spice
+.include ../build/cells/vref_core.spice
+.include ../build/cells/vref_ota.spice
+.include ../build/cells/vref_sh.spice
+.include next_stage.spice
+
+xdut VDD 0 EN CLK VREF READY vref
+
+* next stage on its own supply
+vcmp VCMP 0 1.2
+vcclk cclk 0 PULSE(0 1.2 0.25u 5n 5n 0.495u 1u)
+xload VREF ref cclk VCMP 0 next_stage
+xref VCMP 0 ref next_stage_supply

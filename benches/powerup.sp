@@ -1,0 +1,15 @@
+* Supply ramp with EN already high
+
+.include macro.spice
+.include ../netlist/vref_seq_cosim.spice
+
+vvdd VDD 0 PWL(0 0 10u {vdd})
+ren VDD EN 1k
+vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+rclk clk_src CLK 1k
+
+.save v(VREF) v(READY)
+.control
+tran 10n 46u
+wrdata powerup.txt v(VREF) v(READY)
+.endc

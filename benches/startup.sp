@@ -1,0 +1,11 @@
+* Start-up of the reference from EN
+
+.include macro.spice
+.include drive.spice
+.include ../netlist/vref_seq_cosim.spice
+
+.save v(VREF) v(EN) v(READY)
+.control
+tran 10n 37u
+wrdata startup.txt v(VREF) v(EN) v(READY)
+.endc

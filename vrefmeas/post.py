@@ -1,0 +1,112 @@
+"""Figures of a bench run, from the waveforms its deck wrote."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import loopgain, settling, tempco
+from .waveform import MeasureError, read, read_complex
+
+CYCLE = 4e-6  # one sequencer cycle, four clock periods
+CLOCK = 1e-6
+BAND = 0.005  # settling band of the start-up row
+TEMPERATURES = (0.0, 21.25, 42.5, 63.75, 85.0)
+
+
+def startup(folder, vdd):
+    time, wave = read(folder / "startup.txt", ["vref", "en", "ready"])
+    enable = settling.first_rise(time, wave["en"], vdd / 2)
+    final = settling.final_value(time, wave["vref"], CYCLE, 2)
+    ready = settling.first_rise(time, wave["ready"], vdd / 2, enable)
+    at_ready = wave["vref"][time >= ready][0]
+    return {
+        "vref_mv": final * 1e3,
+        "ripple_mv": settling.ripple(time, wave["vref"], CYCLE, 2) * 1e3,
+        "startup_us": settling.settling_time(time, wave["vref"], final, BAND, enable) * 1e6,
+        "ready_us": (ready - enable) * 1e6,
+        "ready_error_pct": (at_ready - final) / final * 100,
+    }
+
+
+def tempco_figures(folder, vdd):
+    voltages = []
+    for temperature in TEMPERATURES:
+        time, wave = read(folder / f"tempco_{temperature:g}.txt", ["vref"])
+        voltages.append(settling.final_value(time, wave["vref"], CYCLE, 1))
+    figures = {f"vref_{index}_mv": volts * 1e3 for index, volts in enumerate(voltages)}
+    return figures | {"tc_ppm": tempco.box_ppm(TEMPERATURES, voltages)}
+
+
+def line(folder, vdd):
+    levels = {}
+    for name in ("low", "high"):
+        time, wave = read(folder / f"line_{name}.txt", ["vref", "vdd"])
+        levels[name] = (settling.final_value(time, wave["vref"], CYCLE, 1), settling.final_value(time, wave["vdd"], CYCLE, 1))
+    span = levels["high"][1] - levels["low"][1]
+    if span < 0.1:
+        raise MeasureError(f"the supply moved by only {span:.3g} V between the two runs")
+    return {"line_mv_per_v": abs(levels["high"][0] - levels["low"][0]) / span * 1e3}
+
+
+def supply(folder, vdd):
+    time, wave = read(folder / "supply.txt", ["idd", "ready"])
+    ready = settling.first_rise(time, wave["ready"], vdd / 2)
+    start = time[-1] - CYCLE
+    if start < ready:
+        raise MeasureError(f"the averaging window starts at {start * 1e6:.2f} us, before READY at {ready * 1e6:.2f} us")
+    return {"idd_ua": settling.average(time, wave["idd"], start, time[-1]) * 1e6, "ready_us": ready * 1e6}
+
+
+def shutdown(folder, vdd):
+    time, wave = read(folder / "shutdown.txt", ["idd", "ready"])
+    start = time[-1] - 4 * CLOCK
+    _, levels = settling.window(time, wave["ready"], start, time[-1])
+    return {"ioff_na": settling.average(time, wave["idd"], start, time[-1]) * 1e9, "ready_level": float(levels.max())}
+
+
+def powerup(folder, vdd):
+    time, wave = read(folder / "powerup.txt", ["vref", "ready"])
+    final = settling.final_value(time, wave["vref"], CYCLE, 2)
+    settled = settling.settling_time(time, wave["vref"], final, BAND, 0.0)
+    ready = settling.first_rise(time, wave["ready"], vdd / 2)
+    return {"ready_margin_us": (ready - settled) * 1e6, "ready_early": float(ready < settled)}
+
+
+def loop(folder, vdd):
+    figures = {}
+    for phase in ("reset", "amplify", "hold"):
+        frequency, wave = read_complex(folder / f"loop_{phase}.txt", ["loop"])
+        figures[f"pm_{phase}_deg"] = loopgain.phase_margin(frequency, wave["loop"])
+        figures[f"ugf_{phase}_mhz"] = loopgain.unity_frequency(frequency, wave["loop"]) / 1e6
+    return figures
+
+
+BENCHES = {"startup": startup, "tempco": tempco_figures, "line": line, "supply": supply, "shutdown": shutdown,
+           "powerup": powerup, "loopgain": loop}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    arguments = parser.parse_args(argv)
+    if not arguments.vdd > 0:
+        parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
+    print(f"reading the {arguments.bench} waveforms in {arguments.dir}", file=sys.stderr)
+    try:
+        figures = BENCHES[arguments.bench](Path(arguments.dir), arguments.vdd)
+    except MeasureError as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in figures.items():
+        if not re.fullmatch(r"[a-z]\w*", name):
+            raise ValueError(name)
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,6 @@
 # baobab-vref build
 
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))

@@ -7,16 +7,23 @@ BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))
 NETLISTS := $(BLOCKS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics netlists seq test clean
+.PHONY: all schematics placed netlists seq setup startup test clean
 .SECONDARY:
 
-all: netlists seq
+all: netlists placed seq
 
 # Place each block description as an xschem schematic and symbol
 schematics: $(BLOCKS:%=cells/%.sch)
 
 cells/%.sch cells/%.sym: flow/schematics/%.txt flow/sch_place.py
 	$(PYTHON) flow/sch_place.py $< cells
+
+# Place them again into build/sch, which sign-off compares with the committed ones
+placed: $(BLOCKS:%=build/sch/%.sch)
+
+build/sch/%.sch: flow/schematics/%.txt flow/sch_place.py
+	@mkdir -p build/sch
+	$(PYTHON) flow/sch_place.py $< build/sch
 
 # Netlist the leaf schematics with the kit's xschemrc
 netlists: $(NETLISTS)
@@ -30,7 +37,19 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 seq:
 	bash flow/build_seq.sh
 
-test:
+# Install the Python packages that the measurements import
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# Run the start-up bench at typical and show its figures
+startup: all setup
+	signoff sim signoff/vref.toml startup --corner tt --samples 0
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -10,8 +10,8 @@
 
 xdut VDD 0 EN CLK VREF READY vref
 
-* next stage on its own supply
+* next stage on its own supply, strobed on the bench clock edges to spare time steps
 vcmp VCMP 0 1.2
-vcclk cclk 0 PULSE(0 1.2 0.25u 5n 5n 0.495u 1u)
+vcclk cclk 0 PULSE(0 1.2 0.5u 5n 5n 0.495u 1u)
 xload VREF ref cclk VCMP 0 next_stage
 xref VCMP 0 ref next_stage_supply

@@ -1,0 +1,57 @@
+* Bias cell start-up from EN
+
+.include ../build/cells/vref_bias.spice
+.option method=gear reltol=1e-4
+
+* Supply and analog header
+Vvdd VDD 0 {vdd}
+Ven en 0 pulse({vdd} 0 0.5u 5n 5n 20u 40u)
+Ren en hdr 1k
+XH VDDA hdr VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
+
+xbias VDDA 0 vbp vbn vbc vref_bias
+
+* Measured unit source under a cascode, into a diode like the core's
+Vunit VDDA su 0
+XU1 au vbp su VDDA sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU1c du vbc au VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQU du du 0 0 npn13G2 Nx=1 selft=0
+
+* Seven more cascoded units, 22 plain units
+XU7 a7 vbp VDDA VDDA sg13_lv_pmos w=2u l=10u ng=1 m=7 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU7c d7 vbc a7 VDDA sg13_lv_pmos w=2u l=2u ng=1 m=7 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQ7 d7 d7 0 0 npn13G2 Nx=7 selft=0
+XU22 0 vbp VDDA VDDA sg13_lv_pmos w=2u l=10u ng=1 m=22 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Six NMOS unit sinks
+XN6 VDDA vbn 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=6 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.control
+set num_threads=1
+save i(vunit) @n.xbias.xm5.nsg13_lv_nmos[ids] @n.xbias.xm28.nsg13_hv_nmos[ids] @n.xbias.xm29.nsg13_hv_nmos[ids] @n.xbias.xm39.nsg13_hv_nmos[ids]
+tran 5n 10u
+
+* Final unit current over the last microsecond, on a 5 ns grid
+let iunit = i(vunit)
+let ileg = @n.xbias.xm28.nsg13_hv_nmos[ids] + @n.xbias.xm29.nsg13_hv_nmos[ids] + @n.xbias.xm39.nsg13_hv_nmos[ids]
+let ibranch = @n.xbias.xm5.nsg13_lv_nmos[ids]
+linearize iunit ileg ibranch
+let last = length(time) - 1
+let ifinal = mean(iunit[last - 200, last])
+
+* Walk back from the end to the last sample outside 1 %
+let k = last
+while k > 0
+  if abs(iunit[k] / ifinal - 1) > 0.01
+    break
+  end
+  let k = k - 1
+end
+
+let bias_start_us = (time[k] - 0.5025e-6) * 1e6
+let startup_leg_pct = 100 * ileg[last] / ibranch[last]
+echo "bias_start_us = $&bias_start_us"
+echo "startup_leg_pct = $&startup_leg_pct"
+.endc
+
+.end

@@ -1,13 +1,13 @@
 * Bias cell start-up from EN
 
+.include ../build/cells/vref_pgate.spice
 .include ../build/cells/vref_bias.spice
-.option method=gear reltol=1e-4
+.include drive.spice
 
-* Supply and analog header
-Vvdd VDD 0 {vdd}
-Ven en 0 pulse({vdd} 0 0.5u 5n 5n 20u 40u)
-Ren en hdr 1k
-XH VDDA hdr VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
+* Power gating as in the macro, with the sequencer's rail loaded by a capacitor
+xpgate VDD 0 EN CLK VDDA VDDD pon clk_g rst_n ready_raw READY vref_pgate
+xvddd VDDD 0 cap_cmim w=20u l=20u
+rready ready_raw 0 1meg
 
 xbias VDDA 0 vbp vbn vbc vref_bias
 
@@ -29,7 +29,7 @@ XN6 VDDA vbn 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=6 as=0.34p ad=0.34p ps=2.68u pd=
 .control
 set num_threads=1
 save i(vunit) @n.xbias.xm5.nsg13_lv_nmos[ids] @n.xbias.xm28.nsg13_hv_nmos[ids] @n.xbias.xm29.nsg13_hv_nmos[ids] @n.xbias.xm39.nsg13_hv_nmos[ids]
-tran 5n 10u
+tran 10n 10u
 
 * Final unit current over the last microsecond, on a 5 ns grid
 let iunit = i(vunit)
@@ -48,7 +48,7 @@ while k > 0
   let k = k - 1
 end
 
-let bias_start_us = (time[k] - 0.5025e-6) * 1e6
+let bias_start_us = (time[k] - 1.0025e-6) * 1e6
 let startup_leg_pct = 100 * ileg[last] / ibranch[last]
 echo "bias_start_us = $&bias_start_us"
 echo "startup_leg_pct = $&startup_leg_pct"

@@ -7,9 +7,11 @@
 .save v(VREF)
 .control
 foreach temperature 0 21.25 42.5 63.75 85
+  * reset before each run, because d_cosim keeps the sequencer's state from the last one
+  reset
   option temp=$temperature
   tran 10n 30u
-  wrdata tempco_$temperature.txt v(VREF)
+  wrdata tempco_{$temperature}.txt v(VREF)
   destroy all
 end
 .endc

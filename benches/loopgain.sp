@@ -1,4 +1,4 @@
-* OTA loop gain in each phase, with the core's diodes, switches and capacitors
+* OTA loop gain in every phase
 
 .include ../build/cells/vref_bias.spice
 .include ../build/cells/vref_core.spice
@@ -7,46 +7,62 @@
 .include next_stage.spice
 
 vvdda VDDA 0 {vdd}
-* static phases, chosen by alterparam
-.param reset_phase=1 amplify_phase=0 hold_phase=0
-vph1 ph1 0 {vdd*reset_phase}
-vph2 ph2 0 {vdd*amplify_phase}
-vph3 ph3 0 {vdd*hold_phase}
 vboost boost 0 0
+
+* Static phase levels (1 reset, 2 amplify, 3 hold)
+.param phase=1
+vph1 ph1 0 {vdd*(phase==1)}
+vph2 ph2 0 {vdd*(phase>=2)}
+vph3 ph3 0 {vdd*(phase==3)}
 
 xbias VDDA 0 vbp vbn vbc vref_bias
 xcore VDDA 0 vbp boost ph1 ph2 inp N out vref_core
+xota VDDA 0 vbn vbp vbc boost inp ginn out vref_ota
 xsh VDDA 0 ph3 out VREF vref_sh
 
-* loop opened at the inverting input and closed at DC
-* N and the held VREF float at DC, so tera-ohm resistors give the operating point a path to them
-xota VDDA 0 vbn vbp vbc boost inp ginn out vref_ota
-lout out ginn 1e9
-rsum N ginn 1e12
-rhold VREF out 1e12
-cinject inject ginn 1
-vinject inject 0 dc 0 ac 1
+* Loop broken at the OTA inverting input
+* The loop is measured twice, once with vinject and once with iinject, and the two
+* results are combined so that the OTA's input capacitance does not bias the figure.
+vinject ginn N dc 0 ac 1
+iinject 0 N dc 0 ac 0
 
-* next stage, static
-vcmp VCMP 0 1.2
+* DC paths for the operating point
+* The 1 GH inductor follows out at DC, because in amplify and hold N is reached only
+* through C_F. Its reactance is over 100 times that of C_F from 100 Hz up.
+ldc out N 1e9
+* VREF is joined to out only in hold. Picoamp leakage from the hold switch and the
+* comparator input sets it otherwise, and with 1 TOhm here the operating point fails.
+* 1 GOhm holds VREF within a millivolt of out and loads out by 1 nS.
+rhold VREF out 1e9
+
+* Next stage, comparator in reset
+vcmp VCMP 0 {vdd}
 xload VREF ref 0 VCMP 0 next_stage
 xref VCMP 0 ref next_stage_supply
 
 .control
-ac dec 20 100 1e9
-let loop = -v(N)/v(ginn)
-wrdata loop_reset.txt loop
-destroy all
-alterparam reset_phase=0
-alterparam amplify_phase=1
-reset
-ac dec 20 100 1e9
-let loop = -v(N)/v(ginn)
-wrdata loop_amplify.txt loop
-destroy all
-alterparam hold_phase=1
-reset
-ac dec 20 100 1e9
-let loop = -v(N)/v(ginn)
-wrdata loop_hold.txt loop
+set num_threads=1
+set phases = ( reset amplify hold )
+foreach phase 1 2 3
+  set name = $phases[$phase]
+  echo "loop gain in the $name phase"
+  alterparam phase=$phase
+  reset
+
+  * Inject a voltage, then a current
+  ac dec 20 100 1e9
+  let tv = -v(N)/v(ginn)
+  set voltage_plot = $curplot
+  alter vinject acmag=0
+  alter iinject acmag=1
+  ac dec 20 100 1e9
+  let ti = (1 + i(vinject))/(-i(vinject))
+
+  * Combine the two (Middlebrook's double injection)
+  let tv = {$voltage_plot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  wrdata loop_{$name}.txt loop
+end
 .endc
+
+.end

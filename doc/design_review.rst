@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR2
      - First-cut counts C_A 4, C_B 20, C_F 7 give either 623 mV with a 63 ppm/C box or zero slope at 611.6 mV. One unit of C_F moves VREF by 12 %.
      - Blocks vref_typical or tempco
-     - C_F 12, C_A 7, C_B 38 units of 5 um x 5 um, set again from the simulated zero-TC voltage.
+     - C_F 15, C_A 6, C_B 45 units of 5 um x 5 um, set from the slope of the simulated tempco sweep at tt, so that VBE1 and dVBE reach VREF with coefficients of 0.6 and 3.0.
      - Rows ``vref_typical`` and ``tempco`` at every corner
    * - DR3
      - With 3.5 uA of idle current the hold node's time constant is 0.5 to 0.7 us at the slow corner, so VREF settles only in the fourth hold window, after READY.

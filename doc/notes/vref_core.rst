@@ -15,3 +15,19 @@ Loop-gain operating point
 -------------------------
 
 The loopgain deck at first found no operating point in the amplify and hold settings, and ngspice fell back to a transient operating point with the OTA output at the rail. In those phases the summing node N and the held VREF have no DC path at all (only capacitors and off switches), so the matrix was singular. Tera-ohm resistors from N to the OTA input and from VREF to the OTA output now give both nodes a DC level without loading the loop above 100 Hz.
+
+Output slewing at the start of the amplify phase
+------------------------------------------------
+
+With the bottom plates switched as first planned (C_A from VBE1 to ground, C_F from ground to the output), the OTA output fell to about 0.1 V at the start of every amplify phase and was still 14 mV low when ph3 closed 0.5 us later. This was seen in a core deck with ideal bias currents at tt. The hold capacitor shared that error, and with C_F 15, C_A 9 and C_B 45 units the whole macro showed 2.09 mV of ripple at tt (startup bench), above the 2 mV limit. Moving Q8 to three feed units only halved it.
+
+The fix keeps the same charge equation but takes C_F's bottom plate to VBE1 in the reset phase and swaps C_A's plates in time (ground in reset, VBE1 in amplify). The output is then
+
+    VREF = (1 - C_A / C_F) VBE1 + (C_B / C_F) dVBE
+
+and at each phase change the charge steps of C_A and C_B on the summing node nearly cancel while C_F's bottom plate moves by only a few millivolts. With C_F 15, C_A 6 and C_B 45 units, the same core deck gave 0.45 mV of ripple in place of 1.75 mV, with the same 0.6 and 3.0 coefficients of VBE1 and dVBE. The OTA offset still cancels, because the summing node sits at the same voltage at the end of both phases.
+
+Capacitor counts
+----------------
+
+With C_F 12, C_A 7 and C_B 38 units and the bias cell's rppd current law (unit current near T to the power 1.16), the tempco bench at tt gave 625.7 mV at 0 C rising linearly to 631.6 mV at 85 C (111 ppm/C). Fitting that slope gives about -1.41 mV/K for VBE1 and +0.28 mV/K for dVBE. Zero slope near 620 mV then needs coefficients near 0.6 and 3.0, which C_F 15 resolves exactly.

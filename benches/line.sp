@@ -9,7 +9,7 @@
 alter vvdd dc=1.08
 alter ven pulse = [ 0 1.08 1u 5n 5n 1 2 ]
 alter vclk pulse = [ 0 1.08 0.5u 5n 5n 0.495u 1u ]
-tran 10n 30u
+tran 10n 28u
 wrdata line_low.txt v(VREF) v(VDD)
 destroy all
 * reset first, because d_cosim keeps the sequencer's state from the last run
@@ -17,6 +17,6 @@ reset
 alter vvdd dc=1.32
 alter ven pulse = [ 0 1.32 1u 5n 5n 1 2 ]
 alter vclk pulse = [ 0 1.32 0.5u 5n 5n 0.495u 1u ]
-tran 10n 30u
+tran 10n 28u
 wrdata line_high.txt v(VREF) v(VDD)
 .endc

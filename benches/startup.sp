@@ -6,6 +6,6 @@
 
 .save v(VREF) v(EN) v(READY)
 .control
-tran 10n 37u
+tran 10n 31u
 wrdata startup.txt v(VREF) v(EN) v(READY)
 .endc

@@ -10,7 +10,7 @@ foreach temperature 0 21.25 42.5 63.75 85
   * reset before each run, because d_cosim keeps the sequencer's state from the last one
   reset
   option temp=$temperature
-  tran 10n 30u
+  tran 10n 28u
   wrdata tempco_{$temperature}.txt v(VREF)
   destroy all
 end

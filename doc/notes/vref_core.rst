@@ -25,7 +25,7 @@ The fix keeps the same charge equation but takes C_F's bottom plate to VBE1 in t
 
     VREF = (1 - C_A / C_F) VBE1 + (C_B / C_F) dVBE
 
-and at each phase change the charge steps of C_A and C_B on the summing node nearly cancel while C_F's bottom plate moves by only a few millivolts. With C_F 15, C_A 6 and C_B 45 units, the same core deck gave 0.45 mV of ripple in place of 1.75 mV, with the same 0.6 and 3.0 coefficients of VBE1 and dVBE. The OTA offset still cancels, because the summing node sits at the same voltage at the end of both phases.
+and at each phase change the charge steps of C_A and C_B on the summing node nearly cancel while C_F's bottom plate moves by only a few millivolts. With C_F 15, C_A 6 and C_B 45 units, the same core deck gave 0.45 mV of ripple in place of 1.75 mV, with the same 0.6 and 3.0 coefficients of VBE1 and dVBE. The OTA offset still cancels, because the summing node sits at the same voltage at the end of both phases. The hold capacitor, raised to 3.9 pF while the slewing stood, went back to 2 pF, and the startup bench at tt then gave 1.17 mV of ripple and 9.2 us of start-up.
 
 Capacitor counts
 ----------------

@@ -17,9 +17,25 @@ baobab-vref is a duty-cycled 620 mV reference macro for the always-on domain of 
 
 ## Results
 
-Every figure below is from the transistor-level schematic (xschem netlists with estimated wire loads; nothing is drawn or extracted yet), run through `signoff sim` on the bench named in the last column. The model and layout columns of the datasheet do not exist yet.
+The figures come from one `signoff run signoff/vref.toml` of this state of the design, on the schematic netlists (xschem leaf cells with estimated wire loads). Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Start-up from EN to within 0.5 % | at most 20 us | 9.17 us | 13.27 us | 8.96 us | startup |
+| VREF | 614 to 626 mV at tt, 600 to 640 mV | 624.5 mV | 627.0 mV | 622.1 mV | startup |
+| Ripple on VREF, peak to peak | at most 2 mV | 1.19 mV | 1.04 mV | 1.32 mV | startup |
+| Temperature coefficient, box method, 0 to 85 C | at most 80 ppm/C | 9.2 ppm/C | 4.5 ppm/C | 13.0 ppm/C | tempco |
+| Sigma of VREF, 30 fixed-seed samples at tt | at most 6 mV | 3.81 mV | | | startup |
+| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 0.44 mV/V | 0.82 mV/V | 0.46 mV/V | line |
+| Enabled supply current after READY | at most 8 uA | 7.23 uA | | | supply |
+| Power-down current, CLK running | at most 100 nA | | | 12.5 nA | shutdown |
+| OTA phase margin, reset phase | at least 55 deg | 89.0 deg | no operating point | 84.4 deg | loopgain |
+| OTA phase margin, amplify phase | at least 55 deg | 79.3 deg | no operating point | 73.1 deg | loopgain |
+| OTA phase margin, hold phase | at least 55 deg | 102.5 deg | no operating point | 97.6 deg | loopgain |
+| Bias cell start-up to 1 % | at most 5 us | 4.00 us | 3.80 us | 3.92 us | biasstart |
+| READY after VREF settles, VDD ramped with EN high | at least 0 us | 9.33 us | 5.20 us | 9.54 us | powerup |
+
+The bias start-up figures come from `signoff sim signoff/vref.toml biasstart` runs of the same netlists. READY rises 18.5 us after EN at every corner (startup bench). The stretch goals are 10 us of start-up, met at tt and fast and missed at slow, and 40 ppm/C, met at every corner. The enabled current is over the plan's budget in the bias cell (1.8 uA against 0.6 uA), which the other blocks absorb.
 
 Rows that are not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`.
 
@@ -52,7 +68,7 @@ The project needs the `signoff` command. CI builds everything from source and ru
 
 ## Simulation time
 
-DR9 of the design review asks for the CPU time of the longest runs. CPU_TIMES
+DR9 of the design review asks for the CPU time of the longest runs. One startup run at tt (31 us of the whole macro, sequencer through d_cosim) took 3 min 56 s on one core in that sign-off run, with six runs sharing the machine, against the plan's budget of 2.5 CPU minutes. One supply run at tt (28 us, the sequencer as 18 kit cells at transistor level) took 13 min 43 s in the same run, against a budget of 10 CPU minutes. Most of the time goes into evaluating the PSP transistor models, and the comparator load's own clock edges add about a quarter, so the comparator is strobed on the bench clock's edges.
 
 ## Repository
 

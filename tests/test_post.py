@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from vrefmeas import post
-from vrefmeas.waveform import MeasureError, read
+from vrefmeas.waveform import MeasureError, read, read_complex
 
 CASES = Path(__file__).parent / "cases"
 
@@ -97,3 +97,23 @@ def test_vectors_on_different_scales_fail(tmp_path):
     np.savetxt(tmp_path / "bad.txt", np.array([[0, 1, 0, 2], [1e-9, 1, 2e-9, 2]]))
     with pytest.raises(MeasureError):
         read(tmp_path / "bad.txt", ["a", "b"])
+
+
+def test_loopgain_reads_complex_files_and_fails_on_a_missing_phase(tmp_path):
+    frequency = np.logspace(2, 9, 141)
+    loop = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e7))
+    for phase in ("reset", "amplify"):
+        np.savetxt(tmp_path / f"loop_{phase}.txt", np.column_stack([frequency, loop.real, loop.imag]))
+    with pytest.raises(MeasureError):
+        post.loop(tmp_path, 1.2)
+    np.savetxt(tmp_path / "loop_hold.txt", np.column_stack([frequency, loop.real, loop.imag]))
+    figures = post.loop(tmp_path, 1.2)
+    assert figures["pm_hold_deg"] == pytest.approx(figures["pm_reset_deg"])
+    assert 80 < figures["pm_reset_deg"] < 90
+    assert figures["ugf_reset_mhz"] == pytest.approx(1.0, rel=0.05)
+
+
+def test_a_complex_file_with_real_columns_only_fails(tmp_path):
+    np.savetxt(tmp_path / "loop_reset.txt", np.array([[100.0, 1.0], [200.0, 0.5]]))
+    with pytest.raises(MeasureError):
+        read_complex(tmp_path / "loop_reset.txt", ["loop"])

@@ -9,12 +9,8 @@ class MeasureError(RuntimeError):
     """A waveform is missing, garbled or does not hold what a figure needs."""
 
 
-def read(path, names):
-    """Read a wrdata file of one or more vectors against one scale.
-
-    wrdata writes a scale column before every vector, so a file of n vectors has 2n columns.
-    Returns (scale, {name: values}).
-    """
+def _table(path, columns):
+    """The numbers of a wrdata file, which must have exactly this many columns."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -22,10 +18,20 @@ def read(path, names):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path} is garbled: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path} holds {table.shape[1]} columns in {table.shape[0]} rows, not {2 * len(names)} columns")
+    if table.shape[0] < 2 or table.shape[1] != columns:
+        raise MeasureError(f"{path} holds {table.shape[1]} columns in {table.shape[0]} rows, not {columns} columns")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds values that are not numbers")
+    return table
+
+
+def read(path, names):
+    """Read a wrdata file of one or more vectors against one scale.
+
+    wrdata writes a scale column before every vector, so a file of n vectors has 2n columns.
+    Returns (scale, {name: values}).
+    """
+    table = _table(path, 2 * len(names))
     scale = table[:, 0]
     for column in range(2, table.shape[1], 2):
         if not np.array_equal(table[:, column], scale):
@@ -35,15 +41,5 @@ def read(path, names):
 
 def read_complex(path, names):
     """Read a wrdata file of complex vectors from an AC run: scale, real and imaginary parts per vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is garbled: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 3 * len(names):
-        raise MeasureError(f"{path} holds {table.shape[1]} columns, not {3 * len(names)} for complex vectors")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} holds values that are not numbers")
+    table = _table(path, 3 * len(names))
     return table[:, 0], {name: table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index, name in enumerate(names)}

@@ -21,19 +21,21 @@ xota VDDA 0 vbn vbp vbc boost inp ginn out vref_ota
 xsh VDDA 0 ph3 out VREF vref_sh
 
 * Loop broken at the OTA inverting input
-* The loop is measured twice, once with vinject and once with iinject, and the two
-* results are combined so that the OTA's input capacitance does not bias the figure.
+* The loop is measured once with vinject and once with iinject, and the two are
+* combined so that the OTA's input capacitance does not bias the result.
 vinject ginn N dc 0 ac 1
 iinject 0 N dc 0 ac 0
 
 * DC paths for the operating point
-* The 1 GH inductor follows out at DC, because in amplify and hold N is reached only
-* through C_F. Its reactance is over 100 times that of C_F from 100 Hz up.
-ldc out N 1e9
-* VREF is joined to out only in hold. Picoamp leakage from the hold switch and the
-* comparator input sets it otherwise, and with 1 TOhm here the operating point fails.
-* 1 GOhm holds VREF within a millivolt of out and loads out by 1 nS.
+* In amplify and hold, N is reached only through C_F, so rdc closes the loop at DC.
+* Its pole and zero lie below 1 kHz, far under every crossover. Keep it a resistor:
+* a 1 GH inductor in its place made the operating point fail at random corners.
+rdc out N 1e9
+* Outside hold, VREF and the middle node of the stacked switch are set only by
+* picoamp leakage, which the operating point cannot resolve. 1 GOhm to out holds
+* both within 10 mV and loads out by 2 nS.
 rhold VREF out 1e9
+rmid xsh.mid out 1e9
 
 * Next stage, comparator in reset
 vcmp VCMP 0 {vdd}
@@ -47,18 +49,22 @@ foreach phase 1 2 3
   set name = $phases[$phase]
   echo "loop gain in the $name phase"
   alterparam phase=$phase
-  reset
 
-  * Inject a voltage, then a current
+  * Inject a voltage
+  reset
   ac dec 20 100 1e9
   let tv = -v(N)/v(ginn)
   set voltage_plot = $curplot
+
+  * Inject a current
+  * Reset first, so that the operating point is solved from the same start as above.
+  reset
   alter vinject acmag=0
   alter iinject acmag=1
   ac dec 20 100 1e9
   let ti = (1 + i(vinject))/(-i(vinject))
 
-  * Combine the two (Middlebrook's double injection)
+  * Combine the two (Middlebrook's general loop gain)
   let tv = {$voltage_plot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
   wrdata loop_{$name}.txt loop

@@ -14,7 +14,7 @@ With 1 pF on the Q8 node, the core with ideal bias currents and ideal phase puls
 Loop-gain operating point
 -------------------------
 
-The loopgain deck at first found no operating point in the amplify and hold settings, and ngspice fell back to a transient operating point with the OTA output at the rail. In those phases the summing node N and the held VREF have no DC path at all (only capacitors and off switches), so the matrix was singular. Tera-ohm resistors from N to the OTA input and from VREF to the OTA output now give both nodes a DC level without loading the loop above 100 Hz.
+The loopgain deck at first found no operating point in the amplify and hold settings, and ngspice fell back to a transient operating point with the OTA output at the rail. In those phases the summing node N, the held VREF and the middle node of the stacked hold switch have no DC path but off switches. Giga-ohm resistors to the OTA output now hold all three, as described in the bench notes, and the deck converges at every corner.
 
 Output slewing at the start of the amplify phase
 ------------------------------------------------

@@ -40,11 +40,13 @@ module vref_seq #(
     else        ring_fall <= ring_lead;
 
   // Decode phases
-  // Each gate sees one posedge and one negedge flop, which never switch at
-  // the same edge, and every flop clears towards the reset levels, so the
-  // phases are free of glitches also when rst_n falls mid-cycle.
-  assign ph1 = ~(ring_lag | ring_fall);
-  assign ph2 = ring_lag | ring_fall;
+  // ph1 and ph2 decode the Johnson pair, which changes one bit per edge, and
+  // ph3 pairs a posedge with a negedge flop, which never switch at the same
+  // edge. Every flop clears towards the reset levels, so the phases are free
+  // of glitches also when rst_n falls mid-cycle. ph2 starts a whole clock
+  // before ph3, so the amplify phase settles for 1 us before the hold.
+  assign ph1 = ~(ring_lead | ring_lag);
+  assign ph2 = ring_lead | ring_lag;
   assign ph3 = ring_lag & ring_fall;
 
   // Count cycles in Gray code

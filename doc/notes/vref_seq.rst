@@ -15,15 +15,18 @@ begins at a rising edge of ``clk_g``.
 ======  ===  ===  ===  ===  ===  ===  ===  ===
 Slot     0    1    2    3    4    5    6    7
 ======  ===  ===  ===  ===  ===  ===  ===  ===
-ph1      x    x    x
-ph2                     x    x    x    x    x
+ph1      x    x
+ph2                x    x    x    x    x    x
 ph3                          x    x    x
 ======  ===  ===  ===  ===  ===  ===  ===  ===
 
 Two flops on the rising edge form a four-clock Johnson ring, and a third flop
-copies the ring on the falling edge. Every phase is one gate of a rising-edge
-flop and a falling-edge flop, so exactly one input of that gate changes at any
-edge and the phases cannot glitch. Every flop clears to zero, which is the
+copies the ring on the falling edge. ``ph1`` and ``ph2`` decode the two ring
+flops, of which exactly one changes at any rising edge, and ``ph3`` is a gate
+of a rising-edge and a falling-edge flop, which never change at the same edge,
+so the phases cannot glitch. ``ph2`` starts a whole clock before ``ph3``, so the
+OTA output settles from the phase change for 1 us before the hold switch
+closes. Every flop clears to zero, which is the
 state of slot 0, so the outputs also move monotonically to their reset levels
 when ``rst_n`` falls in mid-cycle.
 
@@ -87,7 +90,7 @@ During reset ``ph1`` is high and every other output is low.
 The parameter ``READY_CYCLES`` (default 4, at least 2) sets the count. Take
 t0 as the rising edge just before ``rst_n`` rises. Then ``ready_raw`` rises at
 t0 + 4 us x ``READY_CYCLES`` (16 us by default) and ``boost`` falls 4 us
-earlier. The first reset phase after release lasts 1.5 us like every other.
+earlier. The first reset phase after release lasts 1 us like every other.
 
 Building
 --------
@@ -155,81 +158,17 @@ kit cells by name, so your deck must include the kit's
 Verification
 ------------
 
-The checks below were run with ``clk_g`` from a 1 MHz pulse source through
-1 kOhm with 5 ns edges (rising edges at 0.99 us + n x 1 us), ``rst_n`` through
-1 kOhm released at 3.0 us, and 10 fF on every output. Edges are taken at half
-the supply. Cycle 0 starts at the edge near 2.993 us, so the expected edges
-fall on 2.993 us plus multiples of 0.5 us.
-
-.. list-table:: Output edges, gate level at tt, 25 us
-   :header-rows: 1
-
-   * - Output
-     - Rising edges (us)
-     - Falling edges (us)
-   * - ``ph1``
-     - 6.993, 10.993, 14.993, 18.993, 22.993
-     - 4.493, 8.493, 12.493, 16.493, 20.493, 24.493
-   * - ``ph2``
-     - 4.493, 8.493, 12.493, 16.493, 20.493, 24.493
-     - 6.993, 10.993, 14.993, 18.993, 22.993
-   * - ``ph3``
-     - 4.993, 8.993, 12.993, 16.993, 20.993, 24.993
-     - 6.493, 10.493, 14.493, 18.493, 22.493
-   * - ``boost``
-     - 3.003
-     - 14.993
-   * - ``ready_raw``
-     - 18.993
-     -
-
-The d_cosim view gave the same edges within 1.6 ns with a 2 ns time step.
-At ss and ff the gate-level edges moved only by the change in clock-to-output
-delay given below. The largest excursion of any output from its rail, 5 ns or
-more away from its own edges, was 6 mV (``boost`` in the reset-pulse run at
-tt).
-
-.. list-table:: Gate-level runs over 25 us
-   :header-rows: 1
-
-   * - Corner
-     - Time step
-     - CPU time
-     - Clock to ``ph1``
-     - ``ph1`` after ``ph2``
-   * - tt, 1.20 V, 27 C
-     - 2 ns
-     - 165 s
-     - 0.60 to 0.72 ns
-     - 65 ps
-   * - tt, 1.20 V, 27 C
-     - 20 ns
-     - 97 s
-     - 0.60 to 0.72 ns
-     - 65 ps
-   * - ss, 1.08 V, 0 C
-     - 2 ns
-     - 171 s
-     - 1.14 to 1.30 ns
-     - 108 ps
-   * - ff, 1.32 V, 85 C
-     - 2 ns
-     - 155 s
-     - 0.40 to 0.46 ns
-     - 45 ps
-
-``ph1`` is the inverse of ``ph2`` in the netlist, so its edges follow those
-of ``ph2`` by the delay in the last column. The drivers in the core must
+The whole-macro benches run the sequencer in both views: the startup, tempco,
+line, powerup and dropout benches through d_cosim, and the supply and shutdown
+benches at gate level, where its current counts in the supply and power-down
+rows. In the gate-level netlist ``ph1`` is the inverse of ``ph2``, so its edges
+follow those of ``ph2`` by one gate delay, and the drivers in the core must
 cover it with their break-before-make delays.
 
-A reset pulse from 21.25 us to 23.0 us (in slot 4, with ``ph3`` and
-``ready_raw`` high) returned every output to its reset level within 1.1 ns at tt
-(gate level and d_cosim), and the sequence after the second release repeated
-the first.
-
-With ``clk_g`` held low at ff, 1.32 V and 85 C, the current from VDDD averaged
-over 1 us of a transient was 174 nA in reset, 191 nA just after release and
-220 nA after ``ready_raw`` had risen.
+The first decode put ``ph1`` in slots 0 to 2 and started ``ph2`` half a clock
+before ``ph3``, which left too little time for the amplify phase at the slow
+corner and 85 C (``doc/notes/vref_core.rst``, ripple at the slow and hot
+crossing).
 
 Problems met
 ------------

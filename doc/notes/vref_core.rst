@@ -31,3 +31,22 @@ Capacitor counts
 ----------------
 
 With C_F 12, C_A 7 and C_B 38 units and the bias cell's rppd current law (unit current near T to the power 1.16), the tempco bench at tt gave 625.7 mV at 0 C rising linearly to 631.6 mV at 85 C (111 ppm/C). Fitting that slope gives about -1.41 mV/K for VBE1 and +0.28 mV/K for dVBE. Zero slope near 620 mV then needs coefficients near 0.6 and 3.0, which C_F 15 resolves exactly.
+
+Ripple at the slow corner, 1.32 V and 85 C
+------------------------------------------
+
+The first phase decode closed the hold switch half a clock after the amplify phase began. At ss, 1.32 V and 85 C the startup bench gave 2.28 mV of ripple (limit 2 mV), from a dip of 2.25 mV each time ph3 closed. In the reset phase the OTA output sits at N, one diode voltage (550 mV when hot), so at each amplify phase it has to climb 77 mV to VREF. With a settling time constant near 0.19 us it was still 9.6 mV short when ph3 closed, and the hold capacitor shared the error. The probe run was `signoff sim signoff/vref.toml startup --corner slow --at vdd=1.32 --at temp=85` with v(xdut.out) saved.
+
+The sequencer now starts ph2 a whole clock before ph3 (reset phase in slots 0 and 1, amplify in slots 2 to 7, hold in slots 4 to 6), so the output settles for 1 us before the hold. The reset phase of 1 us is still many time constants of the diode nodes. The same run then gave 0.83 mV of ripple, and ripple at tt fell from 1.19 mV to 0.94 mV. The case stays as the row ``ripple_slow_hot``.
+
+Boost moved the settled VREF
+----------------------------
+
+While boost was high, VREF settled 0.3 % to 0.6 % away from its final value, above it when cold and below it when hot, so at ff, 1.08 V and 0 C it entered the 0.5 % band only when boost ended and start-up took 16.5 us. The charge equation has no term in the OTA's bias, and the shift followed the sign of the output step between the phases, which pointed to finite gain. The boost tail tripled the current of the input pair, and the nonlinear mirrors passed all of the extra current to the output branches, so their quiescent current rose about fivefold and the cascoded output lost most of its gain. In a DC sweep of the OTA at ff, 1.08 V and 0 C the open-loop gain fell from 62 dB to 40 dB with boost high.
+
+Boost now also switches three more vbp units into each fixed share (MXA1 to MXA3, MXB1 to MXB3), so the mirror diodes and the output branches stay near their idle current and only the input pair's transconductance rises. With boost high the gain in the same sweep was 59 dB. At the end of the last boosted hold phase VREF was then within 0.05 % of its final value at tt, at both ends of the fast corner and at the slow corner with 1.32 V and 85 C, and start-up at ff, 1.08 V and 0 C took 8.5 us (startup bench). The case stays as the row ``startup_fast_cold``, and the OTA's own configuration holds the gain with boost high.
+
+Centring VREF at typical
+------------------------
+
+With C_F 15, C_A 6 and C_B 45 units VREF was 624.5 mV at tt, 1.5 mV inside the 626 mV limit before any layout. At zero slope, VREF is (1 - C_A / C_F) times a bandgap voltage that the diodes fix, so only the ratio C_A / C_F centres it without spending the temperature coefficient. One unit of C_B moves VREF by 5.5 mV but tilts the curve by 1.5 mV over the range (about 34 ppm/C), and no small integer set gives both 620 mV and zero slope. C_F 16, C_A 6.5 and C_B 48 units, with the half unit of C_A drawn as a 5 um x 2.5 um cap_cmim, gave 620.2 mV to 620.8 mV from 0 C to 85 C (11.9 ppm/C) in the tempco bench at tt, against 19.9 ppm/C for C_F 15, C_A 6 and C_B 44.5 at 621.7 mV.

@@ -7,10 +7,10 @@ BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))
 NETLISTS := $(BLOCKS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics placed netlists seq setup startup test clean
+.PHONY: all schematics placed netlists seq layout setup startup test clean
 .SECONDARY:
 
-all: netlists placed seq
+all: netlists placed seq layout
 
 # Place each block description as an xschem schematic and symbol
 schematics: $(BLOCKS:%=cells/%.sch)
@@ -32,6 +32,22 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $(HOME)/.xschem
 	cd cells && xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x -o $(CURDIR)/build/cells $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Draw the core and the OTA with the kit's PCells
+LAYOUTS := $(basename $(notdir $(wildcard layout/vref_*.py)))
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	klayout -zz -r $< -rd out=$@
+	@test -s $@ || { echo "no layout written for $*"; exit 1; }
+
+# Picture a drawn block for the documents
+doc/%_layout.png: build/gds/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # Build the sequencer's d_cosim library and gate-level netlist
 seq:

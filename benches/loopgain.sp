@@ -1,4 +1,4 @@
-* OTA loop gain in every phase
+* OTA loop gain in every phase, idle and boosted
 
 .include ../build/cells/vref_bias.spice
 .include ../build/cells/vref_core.spice
@@ -7,7 +7,10 @@
 .include next_stage.spice
 
 vvdda VDDA 0 {vdd}
-vboost boost 0 0
+
+* Boost level (0 idle, 1 the start-up cycles with three times the tail)
+.param boost=0
+vboost boost 0 {vdd*boost}
 
 * Static phase levels (1 reset, 2 amplify, 3 hold)
 .param phase=1
@@ -17,7 +20,13 @@ vph3 ph3 0 {vdd*(phase==3)}
 
 xbias VDDA 0 vbp vbn vbc vref_bias
 xcore VDDA 0 vbp boost ph1 ph2 inp N out vref_core
-xota VDDA 0 vbn vbp vbc boost inp ginn out vref_ota
+* The OTA's own supply branch reads its current
+vota VDDA vdda_ota 0
+xota vdda_ota 0 vbn vbp vbc boost inp ginn out vref_ota
+
+* One NMOS unit on vbn reads the bias unit current
+vunit VDDA dunit 0
+xunit dunit vbn 0 0 sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsh VDDA 0 ph3 out VREF vref_sh
 
 * Loop broken at the OTA inverting input
@@ -45,29 +54,47 @@ xref VCMP 0 ref next_stage_supply
 .control
 set num_threads=1
 set phases = ( reset amplify hold )
-foreach phase 1 2 3
-  set name = $phases[$phase]
-  echo "loop gain in the $name phase"
-  alterparam phase=$phase
+foreach level 0 1
+  foreach phase 1 2 3
+    if $level = 0
+      set name = $phases[$phase]
+    else
+      set name = {$phases[$phase]}_boost
+    end
+    echo "loop gain in the $name setting"
+    alterparam phase=$phase
+    alterparam boost=$level
 
-  * Inject a voltage
-  reset
-  ac dec 20 100 1e9
-  let tv = -v(N)/v(ginn)
-  set voltage_plot = $curplot
+    * Record the operating point
+    * ac solves the same point again from the same start, so these are the values it uses.
+    reset
+    op
+    let out_v = v(out)
+    let n_v = v(N)
+    let vref_v = v(VREF)
+    let ota_ua = i(vota) * 1e6
+    let unit_na = i(vunit) * 1e9
+    print out_v n_v vref_v ota_ua unit_na > op_{$name}.txt
 
-  * Inject a current
-  * Reset first, so that the operating point is solved from the same start as above.
-  reset
-  alter vinject acmag=0
-  alter iinject acmag=1
-  ac dec 20 100 1e9
-  let ti = (1 + i(vinject))/(-i(vinject))
+    * Inject a voltage
+    reset
+    ac dec 20 100 1e9
+    let tv = -v(N)/v(ginn)
+    set voltage_plot = $curplot
 
-  * Combine the two (Middlebrook's general loop gain)
-  let tv = {$voltage_plot}.tv
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  wrdata loop_{$name}.txt loop
+    * Inject a current
+    * Reset first, so that the operating point is solved from the same start as above.
+    reset
+    alter vinject acmag=0
+    alter iinject acmag=1
+    ac dec 20 100 1e9
+    let ti = (1 + i(vinject))/(-i(vinject))
+
+    * Combine the two (Middlebrook's general loop gain)
+    let tv = {$voltage_plot}.tv
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    wrdata loop_{$name}.txt loop
+  end
 end
 .endc
 

@@ -102,8 +102,12 @@ def test_vectors_on_different_scales_fail(tmp_path):
 def test_loopgain_reads_complex_files_and_fails_on_a_missing_phase(tmp_path):
     frequency = np.logspace(2, 9, 141)
     loop = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e7))
-    for phase in ("reset", "amplify"):
-        np.savetxt(tmp_path / f"loop_{phase}.txt", np.column_stack([frequency, loop.real, loop.imag]))
+    point = {"out_v": 0.62, "n_v": 0.61, "vref_v": 0.63, "ota_ua": 2.75, "unit_na": 250.0}
+    for name in ("reset", "amplify", "hold", "reset_boost", "amplify_boost", "hold_boost"):
+        ota = 6.25 if name.endswith("_boost") else 2.75
+        (tmp_path / f"op_{name}.txt").write_text("".join(f"{key} = {value}\n" for key, value in (point | {"ota_ua": ota}).items()))
+        if name != "hold":
+            np.savetxt(tmp_path / f"loop_{name}.txt", np.column_stack([frequency, loop.real, loop.imag]))
     with pytest.raises(MeasureError):
         post.loop(tmp_path, 1.2)
     np.savetxt(tmp_path / "loop_hold.txt", np.column_stack([frequency, loop.real, loop.imag]))

@@ -1,4 +1,6 @@
-"""Phase margin of a loop gain."""
+"""Phase margin and operating point of a loop gain."""
+
+from pathlib import Path
 
 import numpy as np
 
@@ -42,3 +44,54 @@ def unity_frequency(frequency, loop):
     share = low / (low - high)
     logs = np.log10(frequency[index - 1]) + share * (np.log10(frequency[index]) - np.log10(frequency[index - 1]))
     return float(10 ** logs)
+
+
+# Operating-point bounds of the loop-gain deck
+OUTPUT_RANGE = (0.3, 0.9)  # out and N, volts
+VREF_OFFSET = 0.05  # VREF against out, volts
+OTA_UNITS = {False: 11, True: 25}  # OTA supply current in bias units, boost low and high
+OTA_FACTOR = 1.5
+POINT = ("out_v", "n_v", "vref_v", "ota_ua", "unit_na")
+
+
+def read_point(path):
+    """The operating point printed by the deck, one "name = value" line for each of POINT."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    point = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            point[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path} is garbled: {line!r}") from None
+        if not equals or not np.isfinite(point[name.strip()]):
+            raise MeasureError(f"{path} is garbled: {line!r}")
+    if sorted(point) != sorted(POINT):
+        raise MeasureError(f"{path} holds {', '.join(sorted(point)) or 'nothing'}, not {', '.join(POINT)}")
+    return point
+
+
+def check_point(point, boosted):
+    """Fail where the operating point is not the one the circuit is designed for.
+
+    The OTA draws its tail, three times the excess of each half current over its fixed share in
+    the two mirror outputs, and one unit for the cascode bias. That is 11 bias units with boost low
+    (tail 4) and 25 with boost high (tail 12, fixed share 4 a side).
+    """
+    low, high = OUTPUT_RANGE
+    for name in ("out_v", "n_v"):
+        if not low <= point[name] <= high:
+            raise MeasureError(f"{name} is {point[name]:.4g} V, outside {low:g} V to {high:g} V")
+    offset = point["vref_v"] - point["out_v"]
+    if abs(offset) > VREF_OFFSET:
+        raise MeasureError(f"VREF is {offset * 1e3:.1f} mV from out, more than {VREF_OFFSET * 1e3:g} mV")
+    if not point["unit_na"] > 0:
+        raise MeasureError(f"the bias unit carries {point['unit_na']:.3g} nA")
+    units = point["ota_ua"] * 1e3 / point["unit_na"]
+    designed = OTA_UNITS[boosted]
+    if not designed / OTA_FACTOR <= units <= designed * OTA_FACTOR:
+        raise MeasureError(f"the OTA draws {units:.3g} bias units against {designed} designed")

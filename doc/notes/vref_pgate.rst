@@ -5,8 +5,8 @@ The block is the always-on part of the macro. It runs from VDD and switches the 
 VDDA and the logic rail VDDD through two thick-oxide PMOS headers. An enable latch holds the
 macro on, a clock gate passes CLK to the sequencer only while EN is high, a two-flop
 synchroniser releases the sequencer's reset, and an isolation gate makes READY from the
-sequencer's ready_raw. A power-on reset clears the latch and the synchroniser while VDD comes
-up. Every always-on device is an sg13_hv device, because their leakage at the fast corner and
+sequencer's ready_raw. A power-on reset, a timer with a brown-out detector beside it, clears
+the latch and the synchroniser while VDD comes up and again after the supply drops out. Every always-on device is an sg13_hv device, because their leakage at the fast corner and
 85 C is more than two orders of magnitude below that of lv devices of the same width.
 
 The schematic is generated from ``flow/schematics/vref_pgate.txt`` by ``flow/sch_place.py``.
@@ -64,14 +64,28 @@ Power-on reset
 The timer node por_c is charged from VDD by a long hv PMOS (w=0.3u, l=10u, gate at VSS) into
 1.35 pF of cap_cmim. The PMOS conducts only once VDD exceeds its threshold, so por_c lags a
 10 us ramp by several hundred millivolts. A Schmitt trigger turns por_c into por, which is high
-from VDD near 0.5 V until por_c has charged, and its inverse por_n gates both clears. Once
-por_c has reached VDD, no device in the reset carries more than leakage, and a supply step
-from 1.08 V to 1.32 V in 100 ns leaves por_c 0.23 V below VDD, far above the trigger level.
+from VDD near 0.5 V until por_c has charged. por_n is the NOR of por and the brown-out flag
+bod, and it gates both clears. Once por_c has reached VDD, no device in the reset carries more
+than leakage.
 
-Note that por_c is discharged only through the drain junction of the charging PMOS when VDD is
-removed. After an interruption of 30 us or less at tt, por_c keeps 0.40 V or more and the
-reset does not fire on the next ramp (see the failures below). The reset is designed for a
-supply that ramps from 0 V in about 10 us.
+The brown-out detector is a latch on vdd_ok, the supply-good node, and bod, its inverse. While
+bod is high, vdd_ok is pulled up by MB1 (gate at VSS) and pulled down by MB2 (gate at VDD). The
+hv NMOS has the lower threshold, so MB2 wins at a low supply and MB1 above the release level,
+which their length ratio sets. Once vdd_ok rises, bod falls, MB3 opens the path through MB2 and
+MB4 holds vdd_ok high, so the detector draws no static current. While bod is high it also
+empties por_c through MB7, and the timer starts again from zero when the detector releases. A
+returning supply therefore gets a full reset at its final level.
+
+A latch alone would keep its state across a short dropout, as the enable latch does. When VDD
+collapses, por_c stays charged for several microseconds. MK1, with its gate at VDD and its
+n-well on por_c, then conducts and raises bod_k, which empties vdd_ok through MK3, so the
+detector returns active and holds the reset while the supply comes back. While VDD is up, the
+gate of MK1 is at its source and it carries leakage only. Until the hv logic works again on the
+returning supply, the enable latch and READY may follow it up, below the range in which READY
+is defined.
+
+The reset is designed for a supply that ramps from 0 V in about 10 us, and the dropout bench
+(see the bench notes) checks a return after 5 us at 0 V.
 
 Key sizes
 ---------
@@ -85,6 +99,12 @@ Rail discharge MH3, MH4   sg13_hv_nmos w=0.3u l=2u                   weak, sinks
 Header pull-down MD2      sg13_hv_nmos w=0.3u l=5u                   soft start
 Reset timer MR1           sg13_hv_pmos w=0.3u l=10u                  release after the ramp
 Reset timer CR1           cap_cmim 30x30 um                          1.35 pF
+Detector pull-up MB1      sg13_hv_pmos w=0.3u l=10u                  release level with MB2
+Detector pull-down MB2    sg13_hv_nmos w=0.3u l=40u                  release level with MB1
+Detector output MB5       sg13_hv_pmos w=2u l=0.45u                  bod follows a ramp
+Detector hold CB1         cap_cmim 2x2 um                            vdd_ok low on a ramp
+Timer discharge MB7       sg13_hv_nmos w=2u l=0.45u                  restarts the timer
+Detector clear MK1        sg13_hv_pmos w=0.3u l=0.45u                n-well on por_c
 VDDA decoupling CH1, CH2  two cap_cmim 58x58 um                      10 pF
 VDDD decoupling CH3       one cap_cmim 58x58 um                      5 pF
 Logic gates               sg13_hv nmos w=0.5u, pmos w=0.7u, l=0.45u  leakage

@@ -1,0 +1,24 @@
+* Supply dropout with EN tied high
+
+.include macro.spice
+.include ../build/seq/vref_seq_gl.spice
+.option chgtol=1e-16
+
+* Supply on, off for 5 us from 23 us, back in 10 us
+vvdd VDD 0 PWL(0 {vdd} 22u {vdd} 23u 0 28u 0 38u {vdd})
+ren VDD EN 1k
+vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+rclk clk_src CLK 1k
+
+* Start with the enable latch clear
+* The latch sets on the first falling CLK edge and READY is high well before 22 us. The
+* operating point with the rails on does not converge at the slow corner, so the run starts
+* with them off. The sequencer is the gate-level netlist, because d_cosim clears its state
+* when rst_n falls with the supply, while kit flops keep theirs as charge.
+.ic v(xdut.xpgate.on_q)=0 v(xdut.xpgate.on_qb)={vdd}
+
+.save v(VREF) v(READY) v(VDD)
+.control
+tran 10n 76u
+wrdata dropout.txt v(VREF) v(READY) v(VDD)
+.endc

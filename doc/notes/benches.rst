@@ -37,3 +37,52 @@ Transient operating point taken as the answer
 ---------------------------------------------
 
 When gmin stepping and source stepping both fail, ngspice 45 runs a 10 us transient and uses its end as the operating point, with no error. Nodes behind 1 GOhm take milliseconds to settle, so that point is wrong. One trial of the loopgain deck at ss ended with VREF at 2 mV and out at 0.67 V. If ``Transient op started`` appears in a run log, do not trust the figures of that run.
+
+Loop gain with boost high
+-------------------------
+
+The loopgain deck breaks the loop in each phase twice, once with ``boost`` low and once with it high, and so runs six settings. Before each pair of AC runs it solves the operating point on its own and writes out, N, VREF, the OTA's supply current (``ota_ua``, from a 0 V source in the OTA's supply branch) and the bias unit current (``unit_na``, from one NMOS unit on vbn) to ``op_SETTING.txt``. The AC runs that follow start from the same state after a ``reset``, so they solve the same point. ``python3 -m vrefmeas loopgain`` rejects a run whose point is not the one the circuit is designed for, prints no figure and exits with an error:
+
+=========================  ==============================================================
+Quantity                   Bound
+=========================  ==============================================================
+out and N                  0.3 V to 0.9 V
+VREF                       within 50 mV of out
+OTA supply current         within a factor of 1.5 of 11 bias units idle, 25 units boosted
+=========================  ==============================================================
+
+The OTA draws its tail (four units idle, twelve boosted), three times the excess of each half current over its fixed share in the two mirror outputs (one unit idle, four boosted), and one unit for its cascode bias. Counting in bias units takes the spread of the unit current over the corners out of the bound, so a boost that does not switch, or one that stays on, fails at every corner. The tail itself cannot be probed, because the OTA is simulated from its extracted layout and its devices are renumbered. A transient operating point (see above) leaves out or VREF far from these bounds and is caught the same way.
+
+``signoff sim signoff/vref.toml loopgain --corner CORNER --samples 0`` gives, with the core and the OTA from their extracted layouts:
+
+=============================  ======  ======  ======
+Figure                         tt      slow    fast
+=============================  ======  ======  ======
+pm_reset_deg                   81.3    85.8    76.2
+pm_amplify_deg                 78.0    82.2    73.1
+pm_hold_deg                    101.7   104.9   96.9
+pm_reset_boost_deg             61.4    68.4    56.6
+pm_amplify_boost_deg           57.9    64.9    53.2
+pm_hold_boost_deg              115.2   119.8   105.8
+ugf_amplify_boost_mhz          7.11    6.42    8.39
+out_amplify_boost_v            0.667   0.707   0.584
+vref_amplify_boost_v           0.668   0.707   0.592
+OTA current idle (units)       9.7     9.5     9.9
+OTA current boosted (units)    22.0    21.5    22.5
+=============================  ======  ======  ======
+
+The boosted amplify margin misses its row at the fast corner. With ``--schematic`` it is 44.8 degrees there, with the crossover at 16.7 MHz against 8.0 MHz with boost low. The boost shares hold the mirror diodes near their idle current, so the poles at the mirror nodes stay where they are with boost low while the gm of the input pair triples, and the crossover moves up to them. The run takes 26 s of CPU at tt.
+
+Supply dropout bench
+--------------------
+
+The dropout deck powers the whole macro with EN tied to VDD through 1 kOhm. The enable latch is set by the first falling CLK edge and READY is high before 22 us. VDD then falls to 0 V in 1 us, stays there for 5 us and ramps back in 10 us. The sequencer is the gate-level netlist. With d_cosim, rst_n falls below the bridge threshold as the supply collapses, so the sequencer model clears ``ready_raw`` and restarts its count, and a first version of this deck on d_cosim passed by 5.4 us at tt with the old power gating (``signoff sim signoff/vref.toml dropout --corner tt`` on that deck). The kit flops keep their state as charge, as the latches of ``vref_pgate`` do, and then READY follows VDD up when the supply returns.
+
+``python3 -m vrefmeas dropout`` takes the supply as back when it rises through 90 % of its final value. READY has risen at that moment if it is already above half the supply, and otherwise at its first rise after it. The figure ``ready_margin_us`` is that rise less the time VREF settles within 0.5 % of its final value, counted from the same moment. The measurement fails when READY is not high before the dropout, when it is low at the end of the record and when VREF ends outside the band. A rise of READY while the supply is below 90 % is not counted, because the logic cannot hold its outputs low there.
+
+DROPOUT_TABLE
+
+Operating point of the dropout deck
+-----------------------------------
+
+The first dropout deck set the enable latch, the synchroniser and the sequencer's flops by ``.ic`` so that the run began ready. The operating point then had VDDA on, and at the slow corner gmin stepping, source stepping and the transient operating point all failed at an npn of the core. Starting from ``uic`` with every state node set did not help either, because the decoupling capacitors start discharged whatever ``.ic`` says. The deck now sets only the enable latch clear, so the operating point has the rails off, and lets the macro start from the first CLK edge. That costs 22 us of simulated time.

@@ -67,3 +67,68 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Costs margin (settling, loop-gain bench)
      - inp comes from its own replica diode with a decoupling capacitor, so the kick never reaches it. The loopgain bench keeps the real diodes, switches and capacitors of each phase.
      - Rows ``phase_margin_reset``, ``phase_margin_amplify``, ``phase_margin_hold`` and ``startup``
+
+Review of the first working macro
+---------------------------------
+
+The macro, as it first met every row on its schematics at tt, slow and fast, was reviewed again by running its own netlists in further conditions: crossings of the ranges, the loop with boost high, a supply dropout and the layout's strays. A case from a second review of the plan is entered as SR1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - Ripple 2.28 mV at ss, 1.32 V and 85 C. The hold switch closed half a clock after the amplify phase began, while the OTA output was still 9.6 mV below VREF.
+     - Blocks the ripple row at a crossing
+     - The amplify phase starts a clock before the hold (reset in slots 0 and 1, amplify in 2 to 7, hold in 4 to 6), so the output settles for 1 us first.
+     - Row ``ripple_slow_hot`` (startup bench, slow, 1.32 V, 85 C)
+   * - LR2
+     - With boost high VREF settled 0.3 % to 0.6 % off its final value, so at ff, 1.08 V and 0 C start-up took 16.5 us. The nonlinear mirrors passed the boost current to the output branches, and the OTA's gain fell from 66.5 dB to 40.5 dB.
+     - Costs start-up margin, blocks the stretch row
+     - Boost also switches three vbp units into each fixed mirror share, so the output branches stay near their idle current and the gain stays above 60 dB.
+     - Rows ``startup_fast_cold`` (startup bench) and ``ota_gain_boost`` (OTA configuration, extracted)
+   * - LR3
+     - The loopgain bench ran only the idle OTA and did not check its operating point, which ngspice may silently take from a transient.
+     - Misleads the phase-margin figures
+     - The bench also runs every phase with boost high and prints its operating point, which the measurement rejects when it is out of bounds.
+     - Rows ``phase_margin_reset_boost``, ``phase_margin_amplify_boost`` and ``phase_margin_hold_boost``
+   * - LR4
+     - After a short dropout the power-on reset did not fire, so the latch, the synchroniser and ready_raw could return in their set state and raise READY with VREF wrong.
+     - A mode may misbehave (false READY)
+     - See ``doc/notes/vref_pgate.rst``.
+     - Row ``dropout_ready`` (dropout bench, worst states forced when VDD returns)
+   * - LR5
+     - ready_error_pct was printed but held by no row.
+     - A figure can mislead
+     - A row of the project's own holds it within 0.5 %.
+     - Row ``ready_error`` at every corner
+   * - LR6
+     - VREF at tt was 624.5 mV, 1.5 mV inside its limit before layout.
+     - Costs margin after extraction
+     - C_F 16, C_A 6.5 and C_B 48 units (a half unit of C_A) centre VREF at zero slope. N is shielded and the complementary phase lines run in pairs in the layout.
+     - Rows ``vref_typical`` and ``tempco``, on the extracted core and OTA
+   * - LR7
+     - CI took 36 minutes and 230 CPU minutes on 8 cores, which a 2-core machine could not finish inside its limit.
+     - Blocks CI on a smaller machine
+     - See the README's simulation time.
+     - The recorded time of the whole of ``.ci/run``
+   * - LR8
+     - The block notes quoted figures from decks that were not in the project.
+     - Figures that no run repeats
+     - The OTA open-loop, core, power-gating enable and bias DC decks are benches with rows of their own. Figures that no committed deck repeats were dropped.
+     - Rows ``ota_gain`` and ``core_out`` (own configurations), ``enable_rails`` and ``bias_unit``
+   * - LR9
+     - At the slow corner VREF enters the band only in the third hold phase (13.3 us), because the bias and diodes are still settling in the first cycle.
+     - Costs start-up margin
+     - None yet. The binding row has 6.7 us of margin, and only the stretch row (10 us) is missed, at slow.
+     - Rows ``startup`` and ``startup_stretch`` at slow
+   * - SR1
+     - The binding rows are specified on extracted transistors, but the whole-macro benches simulated the schematics. 5 fF of wiring from N to a bottom plate can move VREF by several millivolts.
+     - Blocks every binding row
+     - ``vref_core`` and ``vref_ota`` are drawn, and every whole-macro bench simulates their extracted netlists with parasitic capacitance.
+     - Every row of ``signoff/vref.toml``, with ``[[cell]]`` layout keys for both blocks

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import loopgain, settling, tempco
+from . import dropout, loopgain, settling, tempco
 from .waveform import MeasureError, read, read_complex
 
 CYCLE = 4e-6  # one sequencer cycle, four clock periods
@@ -74,17 +74,29 @@ def powerup(folder, vdd):
     return {"ready_margin_us": (ready - settled) * 1e6, "ready_early": float(ready < settled)}
 
 
+def dropout_figures(folder, vdd):
+    time, wave = read(folder / "dropout.txt", ["vref", "ready", "vdd"])
+    return dropout.ready_margin(time, wave["vref"], wave["ready"], wave["vdd"], vdd, CYCLE, BAND)
+
+
 def loop(folder, vdd):
     figures = {}
-    for phase in ("reset", "amplify", "hold"):
-        frequency, wave = read_complex(folder / f"loop_{phase}.txt", ["loop"])
-        figures[f"pm_{phase}_deg"] = loopgain.phase_margin(frequency, wave["loop"])
-        figures[f"ugf_{phase}_mhz"] = loopgain.unity_frequency(frequency, wave["loop"]) / 1e6
+    for boosted in (False, True):
+        for phase in ("reset", "amplify", "hold"):
+            name = phase + "_boost" * boosted
+            point = loopgain.read_point(folder / f"op_{name}.txt")
+            loopgain.check_point(point, boosted)
+            frequency, wave = read_complex(folder / f"loop_{name}.txt", ["loop"])
+            figures[f"pm_{name}_deg"] = loopgain.phase_margin(frequency, wave["loop"])
+            figures[f"ugf_{name}_mhz"] = loopgain.unity_frequency(frequency, wave["loop"]) / 1e6
+            for key, value in point.items():
+                quantity, unit = key.split("_")
+                figures[f"{quantity}_{name}_{unit}"] = value
     return figures
 
 
 BENCHES = {"startup": startup, "tempco": tempco_figures, "line": line, "supply": supply, "shutdown": shutdown,
-           "powerup": powerup, "loopgain": loop}
+           "powerup": powerup, "loopgain": loop, "dropout": dropout_figures}
 
 
 def main(argv=None):

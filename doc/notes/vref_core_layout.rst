@@ -16,7 +16,7 @@ The 16 C_F units, 6.5 C_A units and 48 C_B units fill a grid of 11 by 7 cells at
 
 The centroid of every group then lies exactly at the centre of the array, and the script prints the centroids and the map while it runs. Spare cells become dummies on the edge of the grid, next to the ring. Every dummy has both plates on VSS, so LVS drops it.
 
-To change a capacitor, edit ``COUNTS`` or ``HALF_UNIT`` at the top of the script. The script stops with a message when the grid is too small or when the counts leave no exact centroid. In that case change ``CAP_COLUMNS`` or ``CAP_ROWS``, which must both stay odd.
+To change a capacitor, edit ``COUNTS`` or ``HALF_UNIT`` at the top of the script. The script stops with a message when the grid is too small or when the counts leave no exact centroid. In that case change ``CAP_COLUMNS`` or ``CAP_ROWS``, which must both stay odd. Note that the rule has been checked only for counts near the drawn ones: C_B at 44, 45 and 46 units extracted cleanly, but C_B at 38 units, which leaves 16 spare cells, gave a layout in which LVS found inn shorted to VSS (``signoff extract signoff/vref_core.toml vref_core`` on that copy). Check any larger change of the counts with LVS first.
 
 The summing node N (``inn``) is joined on TopMetal2. Each active unit has one TopVia2 in its middle, a TopMetal2 line runs over each row, and a spine over the left column of the ring joins the rows. The top plates are not strapped to each other on TopMetal1, because every strap end adds capacitance from N to the bottom plate under it, and inner units would get more of it than outer ones. Each bottom plate sits in a frame of VSS Metal5 strips in the gaps between units.
 

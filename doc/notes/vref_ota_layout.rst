@@ -123,9 +123,6 @@ so that its measure fails. Both operating points are guarded in this way. A copy
 with 0.2 V in series with the inverting input printed "no DC point" for both points and gave
 neither gain figure at tt.
 
-The gain is 6 dB higher at tt than the 59.5 dB of the open-loop deck with ideal bias currents
-in the notes Core, OTA and hold stage, section OTA gain without cascodes. This deck uses the
-bias cell itself and a common mode of 0.63 V.
 
 Metal2 area of one-via tracks
 -----------------------------

@@ -11,9 +11,9 @@ rclk clk_src CLK 1k
 
 * Pin and route capacitance of EN and CLK
 * Without it, 1 kOhm into a few femtofarads of gate makes femtosecond nodes, and the time
-* step collapsed at EN in one run at tt.
-xwen EN 0 cparasitic C=50f
-xwclk CLK 0 cparasitic C=50f
+* step collapsed at EN in runs at tt and at other temperatures.
+xwen EN 0 cparasitic C=200f
+xwclk CLK 0 cparasitic C=200f
 
 xpgate VDD 0 EN CLK VDDA VDDD pon clk_g rst_n ready_raw READY vref_pgate
 

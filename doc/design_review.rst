@@ -98,10 +98,10 @@ The macro, as it first met every row on its schematics at tt, slow and fast, was
      - The bench also runs every phase with boost high and prints its operating point, which the measurement rejects when it is out of bounds.
      - Rows ``phase_margin_reset_boost``, ``phase_margin_amplify_boost`` and ``phase_margin_hold_boost``
    * - LR4
-     - After a short dropout the power-on reset did not fire, so the latch, the synchroniser and ready_raw could return in their set state and raise READY with VREF wrong.
+     - After a short dropout the power-on reset did not fire, so the latch, the synchroniser and ready_raw could return in their set state and raise READY with VREF wrong. The dropout bench gave READY 7.0 us before VREF settled at tt.
      - A mode may misbehave (false READY)
-     - See ``doc/notes/vref_pgate.rst``.
-     - Row ``dropout_ready`` (dropout bench, worst states forced when VDD returns)
+     - A brown-out detector with hysteresis and no static current sits beside the timer. It empties the timer, so a returning supply gets a full reset, and the charge left on the timer capacitor returns it active after a collapse (power-gating notes, section Power-on reset).
+     - Row ``dropout_ready`` (dropout bench: the macro runs with READY high, VDD drops to 0 V for 5 us, and the latches and the gate-level sequencer keep their set state as charge)
    * - LR5
      - ready_error_pct was printed but held by no row.
      - A figure can mislead

@@ -80,9 +80,38 @@ The dropout deck powers the whole macro with EN tied to VDD through 1 kOhm. The 
 
 ``python3 -m vrefmeas dropout`` takes the supply as back when it rises through 90 % of its final value. READY has risen at that moment if it is already above half the supply, and otherwise at its first rise after it. The figure ``ready_margin_us`` is that rise less the time VREF settles within 0.5 % of its final value, counted from the same moment. The measurement fails when READY is not high before the dropout, when it is low at the end of the record and when VREF ends outside the band. A rise of READY while the supply is below 90 % is not counted, because the logic cannot hold its outputs low there.
 
-DROPOUT_TABLE
+``signoff sim signoff/vref.toml dropout --corner CORNER --samples 0`` gives:
+
+=======================  ======  ======  ======
+Figure                   tt      slow    fast
+=======================  ======  ======  ======
+ready_margin_us          9.93    5.95    12.75
+ready_us                 24.51   35.51   21.51
+settle_us                14.58   29.56   8.76
+vref_mv                  618.6   620.5   616.1
+=======================  ======  ======  ======
+
+``ready_us`` and ``settle_us`` count from the moment the supply is back. With the previous power gating the same deck gave -7.00 us at tt, with READY already high then. A run takes 751 s of CPU at tt and 786 s at the slow corner, so the bench allows 60 minutes.
 
 Operating point of the dropout deck
 -----------------------------------
 
 The first dropout deck set the enable latch, the synchroniser and the sequencer's flops by ``.ic`` so that the run began ready. The operating point then had VDDA on, and at the slow corner gmin stepping, source stepping and the transient operating point all failed at an npn of the core. Starting from ``uic`` with every state node set did not help either, because the decoupling capacitors start discharged whatever ``.ic`` says. The deck now sets only the enable latch clear, so the operating point has the rails off, and lets the macro start from the first CLK edge. That costs 22 us of simulated time.
+
+Block decks of the notes
+------------------------
+
+``benches/pgate_enable.sp`` runs ``vref_pgate`` alone with EN on from 1.3 us to 14.3 us, and
+then with VDD ramped from 0 V in 10 us and EN high. ``benches/bias_dc.sp`` runs operating points
+and a temperature sweep of ``vref_bias`` with its biasstart loads. Both print their figures from
+the deck, and the notes of each block quote them with the command. Their rows are
+``enable_rails`` (EN to VDDA within 5 % of VDD, at most 1 us) and ``bias_unit`` (the unit current
+under its cascode, 150 nA to 400 nA). The enable deck takes 51 s of CPU at tt and the DC deck
+2 s.
+
+The meas lines of the enable deck write to ``meas.log``, so that only the figures built from
+them are printed. In the first runs of the enable deck the time step collapsed at EN, at tt with
+no pin capacitance and at ff 0 C and ss 85 C with 50 fF, each time at a different instant. The
+1 kOhm source resistance into a few femtofarads of gate made EN and CLK femtosecond nodes.
+With 200 fF of pin and route capacitance on each, all eleven runs since (the three corners, six
+other supply and temperature pairs and the two crossings) have converged.

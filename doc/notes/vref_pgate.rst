@@ -43,14 +43,14 @@ with its D input tied high and an active-low clear (clrn_e = EN AND NOT por). It
 rising edge of clk_n, which is the first falling CLK edge after EN rises. pon is driven from
 the latch's inverted output by its own inverter, so it rises within a few nanoseconds of that
 edge. hdr_g is driven by a separate inverter whose pull-down is weak (w=0.3u, l=5u), so the
-rails reach 1 % of VDD 120 ns to 350 ns after pon and the inrush into the decoupling stays
+rails reach 1 % of VDD 120 ns to 370 ns after pon and the inrush into the decoupling stays
 below 0.5 mA.
 
 The synchroniser has two flops of the same kind, clocked by clk_g and cleared while pon is low
 or the power-on reset is active. rst_n therefore rises on the second rising clk_g edge after
 pon, 1.5 us after pon with a 50 % duty clock.
 
-When EN falls, the latch clear acts at once and pon, rst_n and READY fall within 13 ns. The
+When EN falls, the latch clear acts at once and pon, rst_n and READY fall within 11 ns. The
 strong pull-up of the header driver turns the headers off, and VDDA and VDDD discharge through
 their loads and the weak NMOS devices.
 
@@ -85,7 +85,7 @@ returning supply, the enable latch and READY may follow it up, below the range i
 is defined.
 
 The reset is designed for a supply that ramps from 0 V in about 10 us, and the dropout bench
-(see the bench notes) checks a return after 5 us at 0 V.
+(Benches, Supply dropout bench) checks a return after 5 us at 0 V.
 
 Key sizes
 ---------
@@ -113,88 +113,80 @@ Logic gates               sg13_hv nmos w=0.5u, pmos w=0.7u, l=0.45u  leakage
 Results
 -------
 
-These figures come from block testbenches run by hand outside signoff, which are not yet in the
-project's benches. Each feeds EN and CLK through 1 kOhm with 5 ns edges and uses the project's
-corners (tt/1.20 V/27 C, ss/1.08 V/0 C with wcs passives, ff/1.32 V/85 C with bcs passives).
-
-The enable bench raises EN at 1.3 us, while CLK is high, and lowers it at 14.3 us. VDDA carries
-an rppd load of 8 uA at 1.08 V, a second rppd switched in by an NMOS from 4 us to 7 us (about
-30 uA in all at ss), and a kit inverter that switches 0.2 pF at every clk_g edge. VDDD carries
-two sg13g2_dfrbpq_1 flops and an inverter clocked by clk_g and reset by rst_n, which make
-ready_raw, and an rhigh load of 2 uA.
+``benches/pgate_enable.sp`` simulates the block alone and prints the figures below with
+``signoff sim signoff/vref.toml pgate_enable --corner CORNER --samples 0``. EN and CLK are fed
+through 1 kOhm with 5 ns edges and 200 fF of pin and route capacitance. EN rises at 1.3 us,
+while CLK is high, and falls at 14.3 us. VDDA carries an rppd load of 8 uA at 1.08 V, a second
+rppd switched in by an NMOS from 4 us to 7 us (the burst), and a kit inverter that switches
+0.2 pF at every clk_g edge. VDDD carries a kit flop clocked by clk_g and reset by rst_n, which
+sets ready_raw, and an rhigh load of 2 uA. The row ``enable_rails`` holds the time from EN to
+VDDA within 5 % of VDD to one clock period.
 
 ==============================================  =========  =========  =========
-Enable bench                                    tt         ss         ff
+Enable run                                      tt         ss         ff
 ==============================================  =========  =========  =========
-pon rises (CLK falls at 1.5025 us)              1.5103 us  1.5165 us  1.5080 us
-VDDA within 1 % of VDD                          1.696 us   1.862 us   1.631 us
+pon rises (CLK falls at 1.5025 us)              1.5099 us  1.5154 us  1.5078 us
+VDDA within 1 % of VDD                          1.696 us   1.861 us   1.631 us
 VDDD within 1 % of VDD                          1.706 us   1.878 us   1.639 us
+EN to VDDA within 5 % (row enable_rails)        0.385 us   0.546 us   0.322 us
 rst_n rises (second clk_g edge at 3.0 us)       3.0089 us  3.0139 us  3.0069 us
-VDDA drop at the 8 uA load                      1.6 mV     2.0 mV     1.5 mV
-VDDA drop during the burst, averaged            5.6 mV     7.1 mV     5.3 mV
-VDDA load current during the burst              34.0 uA    27.9 uA    41.1 uA
-VDDA drop at 30 uA, from the header resistance  4.9 mV     7.6 mV     3.9 mV
-VDDA peak drop at the switching load, 8 uA      19 mV      18 mV      21 mV
-VDDA peak drop at the switching load, burst     23 mV      23 mV      25 mV
-VDDD drop, averaged                             0.7 mV     0.7 mV     0.9 mV
-VDDD peak drop at the clock edges               7.2 mV     5.8 mV     10.3 mV
+READY rises (next clk_g edge)                   4.0063 us  4.0089 us  4.0052 us
+VDDA drop at the 8 uA load                      1.5 mV     1.9 mV     1.4 mV
+VDDA drop during the burst, averaged            5.3 mV     6.6 mV     5.0 mV
+Supply current during the burst                 34.6 uA    27.8 uA    42.7 uA
+VDDA peak drop at the switching load, 8 uA      15.1 mV    14.3 mV    16.8 mV
+VDDA peak drop at the switching load, burst     18.8 mV    19.0 mV    20.4 mV
+VDDD drop, averaged                             0.8 mV     0.9 mV     1.1 mV
+VDDD peak drop at the clock edges               3.9 mV     3.1 mV     5.9 mV
 Peak VDD current at turn-on                     0.35 mA    0.21 mA    0.46 mA
-pon falls after EN (50 % points)                3.9 ns     6.5 ns     2.6 ns
-rst_n falls after EN                            6.9 ns     12.2 ns    4.7 ns
-READY falls after EN                            5.7 ns     10.1 ns    3.9 ns
-VDDA below 0.1 V after EN falls                 1.77 us    2.39 us    1.41 us
-VDDD below 0.1 V after EN falls                 1.61 us    2.64 us    1.13 us
+clk_g after CLK, rise / fall                    2.7/3.5    4.4/5.7    1.9/2.6
+                                                ns         ns         ns
+pon falls after EN (50 % points)                3.5 ns     5.8 ns     2.4 ns
+rst_n falls after EN                            6.2 ns     10.9 ns    4.2 ns
+READY falls after EN                            4.5 ns     7.7 ns     3.0 ns
+VDDA below 0.1 V after EN falls                 1.78 us    2.41 us    1.43 us
+VDDD below 0.1 V after EN falls                 1.54 us    2.51 us    1.08 us
 ==============================================  =========  =========  =========
 
-clk_g follows CLK by 3.3 ns (rise) and 3.9 ns (fall) at tt, 5.7 ns and 6.3 ns at ss, and
-2.2 ns and 2.9 ns at ff, and its high time is 500.6 ns at every corner.
+The same deck then ramps VDD from 0 V to its final value in 10 us with EN high and CLK running.
+pon stays below 0.12 V until the reset ends in every case. The other rows are run with ``--at``
+on the same command.
 
-The power-down bench holds EN low with CLK running and averages the current from VDD over ten
-whole clock periods from 5 us. VDDA and VDDD each carry 10 pF of cap_cmim, VDDA an rppd of
-135 kOhm and VDDD the stdcell load of the enable bench, so that the rails stay near VSS and the
-headers see the whole supply.
+=====================  ===========  =========  =========  ===========  ==========
+Ramp run               bod falls    por falls  pon rises  rst_n rises  pon before
+=====================  ===========  =========  =========  ===========  ==========
+tt, to 1.20 V          at 0.817 V   15.94 us   16.51 us   18.01 us     0.10 V
+ss 0 C, to 1.08 V      at 0.897 V   26.04 us   26.52 us   28.01 us     0.12 V
+ff 85 C, to 1.32 V     at 0.710 V   12.43 us   12.51 us   14.01 us     0.06 V
+tt, to 1.08 V          at 0.812 V   19.60 us   20.51 us   22.01 us     0.10 V
+tt, to 1.32 V          at 0.823 V   13.84 us   14.51 us   16.01 us     0.10 V
+ss 0 C, to 1.32 V      at 0.908 V   15.98 us   16.51 us   18.01 us     0.12 V
+ss 85 C, to 1.08 V     at 0.854 V   23.55 us   24.52 us   26.01 us     0.09 V
+ff 0 C, to 1.32 V      at 0.768 V   12.13 us   12.51 us   14.01 us     0.10 V
+ff 85 C, to 1.08 V     at 0.698 V   15.71 us   16.51 us   18.01 us     0.06 V
+=====================  ===========  =========  =========  ===========  ==========
 
-=================================  ==============  ==============
-Power-down current from VDD        ff/1.32 V/85 C  tt/1.20 V/27 C
-=================================  ==============  ==============
-Headers and rail discharge         1.34 nA         6 pA
-Power-on reset                     0.03 nA         below 1 pA
-Enable latch and its clear         0.11 nA         1 pA
-Clock input gate and clk_g driver  0.16 nA         51 pA
-Header and pon drivers             0.02 nA         below 1 pA
-Synchroniser                       0.17 nA         1 pA
-READY isolation                    0.03 nA         below 1 pA
-Total                              1.85 nA         59 pA
-=================================  ==============  ==============
+The column "bod falls" gives the supply at which the brown-out detector releases
+(``bod_release_v``). The detector holds por_c empty until then, so on a fresh ramp the timer
+starts from there.
 
-The ramp bench ramps VDD from 0 V to its final value in 10 us with EN already high (1.2 V
-through 1 kOhm) and CLK running. pon, rst_n and READY stay below 0.12 V until the reset ends
-in every case.
+The whole-macro rows that depend on this block, each from
+``signoff sim signoff/vref.toml BENCH --corner CORNER --samples 0``:
 
-==================  =========  =========  ===========  ==========
-Ramp bench          por falls  pon rises  rst_n rises  pon before
-==================  =========  =========  ===========  ==========
-tt, to 1.20 V       15.67 us   16.51 us   18.01 us     0.10 V
-ss, to 1.20 V       19.11 us   19.51 us   21.01 us     0.12 V
-ff, to 1.20 V       13.54 us   14.51 us   16.01 us     0.06 V
-ff 0 C, to 1.20 V   13.25 us   13.51 us   15.01 us     0.10 V
-ff 85 C, to 1.32 V  12.25 us   12.51 us   14.01 us     0.06 V
-ss 85 C, to 1.08 V  22.95 us   23.51 us   25.01 us     0.09 V
-ss 0 C, to 1.08 V   25.46 us   25.52 us   27.01 us     0.12 V
-==================  =========  =========  ===========  ==========
+=======================================  =========  =========  =========
+Row                                      tt         ss         ff
+=======================================  =========  =========  =========
+dropout_ready (dropout, us)              9.93       5.95       12.75
+powerup_ready (powerup, us)              9.65       2.01       12.62
+powerdown_current (shutdown, nA)         --         --         13.65
+=======================================  =========  =========  =========
 
-The supply-step bench (EN high, VDD stepped between 1.08 V and 1.32 V in 100 ns and 10 ns) kept
-por below 1.5 mV and pon and rst_n at VDD at ss and ff.
+The power-down current was 12.50 nA at ff before the detector was added. The difference is the
+timer capacitor, which the detector holds empty for the first microsecond of the shutdown
+bench's supply ramp, so it is still charging through the bench's averaging window. por_c is
+2.2 mV below VDD at 13.9 us, and without MB7 the bench gives 12.56 nA.
 
-The READY bench drives ready_raw through 10 kOhm. READY was at VDD only with pon and ready_raw
-both high, and within 0.1 uV of VSS in the other three cases at every corner. With pon low and
-ready_raw swept from VSS to VDD, the isolation gate drew at most 29 pA at ff/1.32 V/85 C and
-0.12 pA at tt.
-
-A 20 us transient of the block alone, with resistive rail loads and EN on from 1.3 us to
-14.3 us, took 9.1 s of CPU at tt (14.3 s in a rerun on a busier machine), 11.6 s at ss and
-8.7 s at ff. The enable bench with its three
-kit cells took 48 s to 68 s, most of it in the kit flops.
+The enable deck takes 51 s of CPU at tt.
 
 Design failures
 ---------------
@@ -223,10 +215,28 @@ Logic rail spikes with 2 pF
   netlist runs on VDDD.
 
 Reset does not re-arm after a short interruption
-  In the power-cycle bench at tt, VDD fell from 1.2 V to 0 V in 1 us, stayed off and then
-  ramped again in 10 us with EN high. After 10 us off, por_c still held 0.47 V, the reset did
-  not fire and pon came up during the ramp, and the same happened after 30 us off (0.40 V).
-  After 50 us off, por_c was at 0.38 V and the reset fired, but pon reached 1.01 V during the
-  ramp before it (0.89 V after 100 us off). This is not fixed. A discharge device for por_c
-  needs a supply that is gone at that moment, so it would stop near a threshold voltage as the
-  junction does now.
+  por_c is discharged only through the drain junction of the charging PMOS when VDD is
+  removed, and after a short dropout it kept enough charge that the reset did not fire on the
+  next ramp. The enable latch, the synchroniser and the sequencer then came back in
+  the state their charge left them in. In the dropout bench with the old block at tt, READY was
+  high as soon as the supply was back and VREF settled 7.0 us later (ready_margin_us -7.00, the
+  same deck and command as the row, on the previous description of the block). A discharge
+  device for por_c would need the supply that is gone at that moment. The fix is the brown-out
+  detector beside the timer, which holds the reset on a returning supply and empties the timer,
+  and MK1 to MK3, which use the charge still on por_c to return the detector active. The row
+  dropout_ready is met at tt, ss and ff (table above).
+
+Detector latch returning in its old state
+  A first detector without MK1 to MK3 kept its own state across the dropout like the other
+  latches. vdd_ok kept a few hundred millivolts on CB1, bod followed the returning supply only
+  slowly at ss, and the enable latch stayed set. Emptying vdd_ok from the charge on por_c fixed
+  it at every corner.
+
+Dropout clear of the latch and of READY
+  Two more PMOS devices like MK1 once charged on_qb and ready_b from por_c, so that the enable
+  latch and READY would return in their reset state even below the range of the logic. With
+  them, the biasstart bench found no operating point at ss and 85 C and lost its time step in
+  one sample of ten at ss and at ff (``signoff sim signoff/vref.toml biasstart --corner slow
+  --at temp=85`` and ``--samples 10``), although none of the nodes moved. With MK1's n-well on
+  por_c and the two devices removed, every run of that bench converges, and the detector alone
+  clears the latch before the supply is back in its range.

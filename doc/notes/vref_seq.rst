@@ -167,8 +167,8 @@ cover it with their break-before-make delays.
 
 The first decode put ``ph1`` in slots 0 to 2 and started ``ph2`` half a clock
 before ``ph3``, which left too little time for the amplify phase at the slow
-corner and 85 C (``doc/notes/vref_core.rst``, ripple at the slow and hot
-crossing).
+corner and 85 C (notes of the core, OTA and hold stage, section Ripple at the
+slow corner, 1.32 V and 85 C).
 
 Problems met
 ------------

@@ -17,27 +17,63 @@ baobab-vref is a duty-cycled 620 mV reference macro for the always-on domain of 
 
 ## Results
 
-The figures come from one `signoff run signoff/vref.toml` of this state of the design, on the schematic netlists (xschem leaf cells with estimated wire loads). Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones.
+The figures come from the `.ci/run` of commit e216603 on a clean clone with an empty HOME, whose `signoff run signoff/vref.toml` simulated every whole-macro bench with `vref_core` and `vref_ota` taken from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics, which are not drawn. signoff therefore labels every row "met on the schematic". Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Start-up from EN to within 0.5 % | at most 20 us | 9.17 us | 13.27 us | 8.96 us | startup |
-| VREF | 614 to 626 mV at tt, 600 to 640 mV | 624.5 mV | 627.0 mV | 622.1 mV | startup |
-| Ripple on VREF, peak to peak | at most 2 mV | 1.19 mV | 1.04 mV | 1.32 mV | startup |
-| Temperature coefficient, box method, 0 to 85 C | at most 80 ppm/C | 9.2 ppm/C | 4.5 ppm/C | 13.0 ppm/C | tempco |
-| Sigma of VREF, 30 fixed-seed samples at tt | at most 6 mV | 3.81 mV | | | startup |
-| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 0.44 mV/V | 0.82 mV/V | 0.46 mV/V | line |
-| Enabled supply current after READY | at most 8 uA | 7.23 uA | | | supply |
-| Power-down current, CLK running | at most 100 nA | | | 12.5 nA | shutdown |
-| OTA phase margin, reset phase | at least 55 deg | 89.0 deg | 92.9 deg | 84.4 deg | loopgain |
-| OTA phase margin, amplify phase | at least 55 deg | 79.3 deg | 85.0 deg | 73.1 deg | loopgain |
-| OTA phase margin, hold phase | at least 55 deg | 102.5 deg | 105.7 deg | 97.5 deg | loopgain |
+| Start-up from EN to within 0.5 % | at most 20 us | 8.85 us | 13.42 us | 5.88 us | startup |
+| VREF | 614 to 626 mV at tt, 600 to 640 mV | 618.6 mV | 621.0 mV | 616.1 mV | startup |
+| Ripple on VREF, peak to peak | at most 2 mV | 0.92 mV | 0.94 mV | 1.21 mV | startup |
+| Temperature coefficient, box method, 0 to 85 C | at most 80 ppm/C | 0.95 ppm/C | 23.7 ppm/C | 3.2 ppm/C | tempco |
+| Sigma of VREF, 30 fixed-seed samples at tt | at most 6 mV | 4.06 mV | | | startup |
+| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 5.96 mV/V | 4.51 mV/V | 3.60 mV/V | line |
+| Enabled supply current after READY | at most 8 uA | 7.31 uA | | | supply |
+| Power-down current, CLK running | at most 100 nA | | | 13.7 nA | shutdown |
+| OTA phase margin, reset / amplify / hold | at least 55 deg | 81.3 / 78.0 / 101.7 deg | 85.8 / 82.2 / 104.9 deg | 76.2 / 73.1 / 96.9 deg | loopgain |
+| OTA phase margin with boost high, reset / amplify / hold | at least 55 deg | 61.4 / 57.9 / 115.2 deg | 68.4 / 64.9 / 119.8 deg | 56.6 / **53.2** / 105.8 deg | loopgain |
 | Bias cell start-up to 1 % | at most 5 us | 4.00 us | 3.80 us | 3.92 us | biasstart |
-| READY after VREF settles, VDD ramped with EN high | at least 0 us | 9.33 us | 5.20 us | 9.54 us | powerup |
+| READY after VREF settles, VDD ramped with EN high | at least 0 us | 9.65 us | 2.01 us | 12.62 us | powerup |
+| READY after VREF settles, after a 5 us dropout of VDD | at least 0 us | 9.93 us | 5.95 us | 12.75 us | dropout |
+| VREF error when READY rises | -0.5 to 0.5 % | -0.04 % | -0.34 % | 0.05 % | startup |
+| VDDA within 5 % of VDD after EN | at most 1 us | 0.39 us | 0.55 us | 0.32 us | pgate_enable |
+| Bias unit current | 150 to 400 nA | 247 nA | 198 nA | 346 nA | bias_dc |
+| Ripple at ss, 1.32 V and 85 C | at most 2 mV | | 1.00 mV | | startup |
+| Start-up at ff, 1.08 V and 0 C | at most 20 us | | | 8.58 us | startup |
 
-The bias start-up figures come from `signoff sim signoff/vref.toml biasstart` runs of the same netlists. The phase margins come from `signoff sim signoff/vref.toml loopgain` with the revised loopgain deck, which finds the operating point that the first deck missed at the slow corner and gives the sign-off run's figures at tt and fast. READY rises 18.5 us after EN at every corner (startup bench). The stretch goals are 10 us of start-up, met at tt and fast and missed at slow, and 40 ppm/C, met at every corner. The enabled current is over the plan's budget in the bias cell (1.8 uA against 0.6 uA), which the other blocks absorb.
+The boosted amplify-phase margin misses its row at the fast corner and stands in `signoff/pending` with that figure. The stretch goals are 10 us of start-up, met at tt and fast and missed at slow (the third hold phase, finding LR9 of the design review), and 40 ppm/C, met at every corner. READY rises 18.5 us after EN at every corner.
 
-Rows that are not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`.
+The drawn blocks pass their own configurations (`signoff run signoff/vref_core.toml` and `signoff/vref_ota.toml`, in the same CI run): zero DRC errors in the kit's KLayout deck, an LVS match, and their own rows on the extracted netlist.
+
+| Block | Size | Wiring capacitance | Row | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| vref_core | 200.6 um x 102.1 um | 1231 fF | OTA output after three cycles, 600 to 640 mV | CORE_TT | CORE_SLOW | CORE_FAST |
+| vref_ota | 126.3 um x 32.4 um | 196 fF | open-loop gain, at least 55 dB | OTA_TT | OTA_SLOW | OTA_FAST |
+| | | | open-loop gain with boost high, at least 55 dB | OTAB_TT | OTAB_SLOW | OTAB_FAST |
+
+### Schematic against extraction
+
+At tt the extracted core and OTA move the figures as below. The schematic figures come from `signoff sim signoff/vref.toml startup tempco line --corner tt --samples 0 --schematic` on the same commit, the extracted ones from the CI run.
+
+| Figure at tt | Schematic | Extracted | Shift |
+|---|---|---|---|
+SHIFT_ROWS
+
+Line regulation rises by about a factor of ten on the extraction and still meets its row with 4 mV/V to spare. Its cause in the layout has not been found yet.
+
+### Crossings of the ranges
+
+Each block's shortest bench was run once at slow process with 1.32 V and 85 C and at fast process with 1.08 V and 0 C, outside CI, by `signoff sim CONFIG BENCH --corner slow --at vdd=1.32 --at temp=85` (and `--corner fast --at vdd=1.08 --at temp=0`), with the core and the OTA extracted where they appear. The startup cases are kept as rows of the project's own and are in the table above.
+
+| Block | Bench and figure | ss, 1.32 V, 85 C | ff, 1.08 V, 0 C |
+|---|---|---|---|
+| vref_core | core, `core.out_mv` (600 to 640 mV) | 620.0 mV | 617.4 mV |
+| vref_ota | ota_open, gain and boosted gain (at least 55 dB) | 63.4 / 61.0 dB | 66.5 / 60.5 dB |
+| vref_bias | biasstart, `bias_start_us` (at most 5 us) | BIASSTART_S | BIASSTART_F |
+| vref_bias | bias_dc, `unit_na` (150 to 400 nA) | BIASDC_S | BIASDC_F |
+| vref_pgate | pgate_enable, `en_to_vdda_us` (at most 1 us) | PGATE_S | PGATE_F |
+| vref_sh, whole macro | startup, ripple and start-up | 1.00 mV, 9.0 us | 0.86 mV, 8.58 us |
+
+The temperature coefficient was run at the slow corner with 1.32 V and at the fast corner with 1.08 V (`signoff sim signoff/vref.toml tempco --corner slow --at vdd=1.32`) on the schematics of this design before the brown-out detector was added to the power gating, which does not take part once the macro runs. It gave 30.1 ppm/C and 5.8 ppm/C. The crossings of process against passives (slow devices with best-case passives and the reverse) have not been run, and stand in `signoff/pending`.
 
 ## Pins
 

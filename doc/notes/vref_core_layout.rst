@@ -103,3 +103,8 @@ Top-plate straps
 ----------------
 
 With the top plates strapped to their neighbours on TopMetal1, the coupling from N to the bottom plates was 0.80, 0.81 and 0.76 fF per unit for C_F, C_A and C_B, and 0.84, 0.84 and 0.80 fF before the VSS frame was drawn. The spread follows the number of active neighbours of each group's units, since every strap end lies over a bottom-plate margin. Joining N on TopMetal2 with one via per unit brought the spread between C_F and C_B down from 0.036 fF to 0.019 fF per unit.
+
+Line regulation on the extraction
+---------------------------------
+
+With the core and the OTA extracted, the line bench gave 5.96, 4.51 and 3.60 mV/V at tt, slow and fast in the CI run of commit e216603, against 0.42 to 0.82 mV/V on the schematics of the same design. The row (at most 10 mV/V) is still met. A supply step reaches VREF through charge that depends on VDDA, for example the phase drivers' edges coupling onto N or onto a bottom plate while it floats, but the extracted coupling from the phase lines to N is below 0.1 fF. The cause has not been found yet.

@@ -46,17 +46,27 @@ The drawn blocks pass their own configurations (`signoff run signoff/vref_core.t
 
 | Block | Size | Wiring capacitance | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| vref_core | 200.6 um x 102.1 um | 1231 fF | OTA output after three cycles, 600 to 640 mV | CORE_TT | CORE_SLOW | CORE_FAST |
-| vref_ota | 126.3 um x 32.4 um | 196 fF | open-loop gain, at least 55 dB | OTA_TT | OTA_SLOW | OTA_FAST |
-| | | | open-loop gain with boost high, at least 55 dB | OTAB_TT | OTAB_SLOW | OTAB_FAST |
+| vref_core | 200.6 um x 102.1 um | 1231 fF | OTA output after three cycles, 600 to 640 mV | 619.1 mV | 625.6 mV | 609.1 mV |
+| vref_ota | 126.3 um x 32.4 um | 196 fF | open-loop gain, at least 55 dB | 65.7 dB | 66.1 dB | 64.4 dB |
+| | | | open-loop gain with boost high, at least 55 dB | 61.3 dB | 61.6 dB | 60.8 dB |
+
+The layouts are pictured in `doc/vref_core_layout.png` and `doc/vref_ota_layout.png` (`make doc/vref_core_layout.png doc/vref_ota_layout.png`), and described in their notes in `doc/notes/`.
+
+![vref_core layout](doc/vref_core_layout.png)
+
+![vref_ota layout](doc/vref_ota_layout.png)
 
 ### Schematic against extraction
 
-At tt the extracted core and OTA move the figures as below. The schematic figures come from `signoff sim signoff/vref.toml startup tempco line --corner tt --samples 0 --schematic` on the same commit, the extracted ones from the CI run.
+At tt the extracted core and OTA move the figures as below. The schematic figures come from `signoff sim signoff/vref.toml startup tempco line --corner tt --samples 0 --schematic` on commit e216603's design (run after it, with the power-gating deck's pin capacitance the only change), the extracted ones from the CI run.
 
 | Figure at tt | Schematic | Extracted | Shift |
 |---|---|---|---|
-SHIFT_ROWS
+| VREF | 620.55 mV | 618.64 mV | -1.91 mV |
+| Temperature coefficient | 11.9 ppm/C | 0.95 ppm/C | -11.0 ppm/C |
+| Ripple | 0.92 mV | 0.92 mV | 0.00 mV |
+| Start-up | 8.86 us | 8.85 us | -0.01 us |
+| Line regulation | 0.42 mV/V | 5.96 mV/V | +5.54 mV/V |
 
 Line regulation rises by about a factor of ten on the extraction and still meets its row with 4 mV/V to spare. Its cause in the layout has not been found yet.
 
@@ -68,12 +78,12 @@ Each block's shortest bench was run once at slow process with 1.32 V and 85 C an
 |---|---|---|---|
 | vref_core | core, `core.out_mv` (600 to 640 mV) | 620.0 mV | 617.4 mV |
 | vref_ota | ota_open, gain and boosted gain (at least 55 dB) | 63.4 / 61.0 dB | 66.5 / 60.5 dB |
-| vref_bias | biasstart, `bias_start_us` (at most 5 us) | BIASSTART_S | BIASSTART_F |
-| vref_bias | bias_dc, `unit_na` (150 to 400 nA) | BIASDC_S | BIASDC_F |
-| vref_pgate | pgate_enable, `en_to_vdda_us` (at most 1 us) | PGATE_S | PGATE_F |
-| vref_sh, whole macro | startup, ripple and start-up | 1.00 mV, 9.0 us | 0.86 mV, 8.58 us |
+| vref_bias | biasstart, `bias_start_us` (at most 5 us) | 4.36 us | 3.37 us |
+| vref_bias | bias_dc, `unit_na` (150 to 400 nA) | 271 nA | 252 nA |
+| vref_pgate | pgate_enable, `en_to_vdda_us` (at most 1 us) | 0.38 us | 0.40 us |
+| vref_sh, whole macro | startup, ripple and start-up (from the CI run) | 1.00 mV, 9.00 us | 1.09 mV, 8.58 us |
 
-The temperature coefficient was run at the slow corner with 1.32 V and at the fast corner with 1.08 V (`signoff sim signoff/vref.toml tempco --corner slow --at vdd=1.32`) on the schematics of this design before the brown-out detector was added to the power gating, which does not take part once the macro runs. It gave 30.1 ppm/C and 5.8 ppm/C. The crossings of process against passives (slow devices with best-case passives and the reverse) have not been run, and stand in `signoff/pending`.
+The temperature coefficient was run at the slow corner with 1.32 V and at the fast corner with 1.08 V (`signoff sim signoff/vref.toml tempco --corner slow --at vdd=1.32`) on the schematics of the core and OTA of this design, before the brown-out detector was added to the power gating (which takes no part once the macro runs). It gave 30.1 ppm/C and 5.8 ppm/C. The crossings of process against passives (slow devices with best-case passives and the reverse) have not been run, and stand in `signoff/pending`.
 
 ## Pins
 
@@ -88,11 +98,16 @@ The temperature coefficient was run at the slow corner with 1.32 V and at the fa
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Verilator, Yosys, OpenROAD, Python 3 with pip, and `signoff`, the project's sign-off command. Two commands do all of the set-up.
+You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Verilator, Yosys, OpenROAD, KLayout, Magic, netgen, Python 3 with pip, and `signoff`, the project's sign-off command. Two commands do all of the set-up.
 
 Run the start-up bench at typical, which builds the netlists and the sequencer and prints VREF (`vref_mv`) and the start-up time (`startup_us`):
 
     make startup
+
+Draw the core and the OTA into `build/gds/`, and picture them for the documents:
+
+    make layout
+    make doc/vref_core_layout.png doc/vref_ota_layout.png
 
 Run the measurement tests:
 
@@ -100,11 +115,15 @@ Run the measurement tests:
 
 ## Sign-off
 
-The project needs the `signoff` command. CI builds everything from source and runs `signoff run signoff/vref.toml`, which simulates every bench at the typical, slow and fast corners, with a 30-sample fixed-seed mismatch run for the sigma row, and holds each figure to the specification's locked limits in `signoff/vref.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs the `signoff` command. CI builds everything from source and runs `signoff run` on each configuration in `signoff/`. `signoff/vref.toml` simulates every bench at the typical, slow and fast corners, with a 30-sample fixed-seed mismatch run for the sigma row, and holds each figure to the specification's locked limits in `signoff/vref.limits.toml`. `signoff/vref_core.toml` and `signoff/vref_ota.toml` check the drawn blocks: DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row of each block on its extracted netlist. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## Simulation time
 
-DR9 of the design review asks for the CPU time of the longest runs. One startup run at tt (31 us of the whole macro, sequencer through d_cosim) took 3 min 56 s on one core in that sign-off run, with six runs sharing the machine, against the plan's budget of 2.5 CPU minutes. One supply run at tt (28 us, the sequencer as 18 kit cells at transistor level) took 13 min 43 s in the same run, against a budget of 10 CPU minutes. Most of the time goes into evaluating the PSP transistor models, and the comparator load's own clock edges add about a quarter, so the comparator is strobed on the bench clock's edges.
+The whole of `.ci/run` on a clean clone of commit e216603 with an empty HOME took 37 min 9 s and 196 CPU minutes (user time of `time bash .ci/run`) on this machine's 8 cores, against a budget of 30 minutes and 200 CPU minutes. Another simulation job shared the machine during part of that run. `signoff run signoff/vref.toml` spent 2,034 s on the rows and 147 s on the planted circuit fault, and the two block configurations took under a minute together. The wall time misses its budget because of the dropout bench: 76 us of the whole macro with the sequencer as kit cells at transistor level, 740 to 790 CPU seconds a corner when run alone, and it starts late in the run. The previous state of the design took 36 minutes and 230 CPU minutes.
+
+A looser tolerance was tried to save time, with a whole sign-off run of the same schematics at each setting. With `reltol=1e-3` ngspice stopped with "timestep too small" in the Q1 diodes at about 2.14 us in the startup runs at tt, in 11 of the 30 mismatch samples and in every tempco run. With `reltol=5e-4` every figure agreed with those at `reltol=1e-4` within a tenth of its margin (the largest shift was 0.32 ppm/C of tempco at tt), but the biasstart run at tt and the line run at slow stopped the same way. The decks therefore keep `reltol=1e-4`.
+
+One startup run at tt (31 us of the whole macro) takes about 100 CPU seconds with the core and the OTA extracted, against 80 s on the schematics, and one supply run (28 us, the sequencer as 18 kit cells at transistor level) about 14 CPU minutes. Most of the time goes into evaluating the PSP transistor models.
 
 ## Repository
 
@@ -117,5 +136,6 @@ DR9 of the design review asks for the CPU time of the longest runs. One startup 
 | `benches/` | one ngspice deck a bench, and the next-stage load |
 | `vrefmeas/` | measurement code that turns bench waveforms into figures |
 | `tests/` | pytest tests of the measurement code, with planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and notes of each block, with the design failures met |
+| `layout/` | the KLayout scripts that draw `vref_core` and `vref_ota` into `build/gds/`, and the script that pictures a layout |
+| `signoff/` | the sign-off configurations (the macro, and the two drawn blocks), the locked limits and the pending list |
+| `doc/` | the design review table, notes of each block with the design failures met, and pictures of the layouts |

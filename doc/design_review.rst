@@ -115,7 +115,7 @@ The macro, as it first met every row on its schematics at tt, slow and fast, was
    * - LR7
      - CI took 36 minutes and 230 CPU minutes on 8 cores, which a 2-core machine could not finish inside its limit.
      - Blocks CI on a smaller machine
-     - Not met yet. The whole of ``.ci/run`` takes 196 CPU minutes, inside its budget of 200, but 37 minutes on 8 cores against 30, because the three dropout runs (76 us with the gate-level sequencer) start late and end last. A shorter dropout deck is the next step. A looser tolerance was tried and rejected, because ngspice stopped with "timestep too small" at reltol 5e-4 and 1e-3.
+     - Not met yet. The whole of ``.ci/run`` takes 196 to 204 CPU minutes against a budget of 200, and 37 minutes on 8 cores against 30, because the three dropout runs (76 us with the gate-level sequencer) start late and end last. A shorter dropout deck is the next step. A looser tolerance was tried and rejected, because ngspice stopped with "timestep too small" at reltol 5e-4 and 1e-3.
      - The recorded time of the whole of ``.ci/run`` in the README
    * - LR8
      - The block notes quoted figures from decks that were not in the project.

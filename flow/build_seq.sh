@@ -59,54 +59,7 @@ grep -q "^\[ERROR" "$OUT/openroad.log" && { grep "^\[ERROR" "$OUT/openroad.log" 
 
 # Write the gate-level subcircuit
 echo "== netlist"
-python3 - "$OUT/vref_seq.cdl" "$OUT/vref_seq_gl.spice" $PORTS <<'PY'
-import re
-import sys
-
-source, target, *ports = sys.argv[1:]
-lines = []
-for line in open(source):
-    line = line.rstrip("\n")
-    if line.startswith("+") and lines:
-        lines[-1] += " " + line[1:].strip()
-    else:
-        lines.append(line)
-
-body = []
-header = None
-for line in lines:
-    words = line.split()
-    if not words or words[0].startswith("*"):
-        continue
-    key = words[0].upper()
-    if key == ".SUBCKT":
-        if words[1] != "vref_seq":
-            sys.exit(f"unexpected subcircuit {words[1]}")
-        header = words[2:]
-    elif key == ".ENDS":
-        continue
-    elif key.startswith(".") :
-        continue
-    else:
-        # Flatten bus bits, which ngspice can take for XSPICE vectors
-        words = [w for w in words if w != "/"]
-        nets = [re.sub(r"\[(\d+)\]", r"_\1", w) for w in words[1:-1]]
-        body.append(" ".join([words[0], *nets, words[-1]]))
-
-if header is None:
-    sys.exit("no .SUBCKT vref_seq in the CDL")
-missing = set(ports) - set(header)
-if missing:
-    sys.exit(f"ports missing from the CDL: {sorted(missing)}")
-if not any(re.match(r"^X\S+", line, re.I) for line in body):
-    sys.exit("no instances in the CDL")
-
-with open(target, "w") as out:
-    out.write("* vref_seq gate level in sg13g2_stdcell\n")
-    out.write(".subckt vref_seq " + " ".join(ports) + " VDDD VSS\n")
-    out.write("\n".join(body) + "\n")
-    out.write(".ends vref_seq\n")
-print(f"wrote {target} with {len(body)} instances")
-PY
+python3 "$ROOT/flow/cdl_spice.py" "$OUT/vref_seq.cdl" "$OUT/vref_seq_gl.spice" \
+  --title "vref_seq gate level in sg13g2_stdcell" --ports $PORTS --supplies VDDD VSS
 
 echo "== done"

@@ -7,10 +7,10 @@ BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))
 NETLISTS := $(BLOCKS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics placed netlists seq layout setup startup test clean
+.PHONY: all schematics placed netlists seq flow layout setup startup test clean
 .SECONDARY:
 
-all: netlists placed seq layout
+all: netlists placed seq flow layout
 
 # Place each block description as an xschem schematic and symbol
 schematics: $(BLOCKS:%=cells/%.sch)
@@ -52,6 +52,10 @@ doc/%_layout.png: build/gds/%.gds layout/png.py
 # Build the sequencer's d_cosim library and gate-level netlist
 seq:
 	bash flow/build_seq.sh
+
+# Place and route the sequencer with the stock OpenROAD flow
+flow:
+	bash flow/pnr_seq.sh
 
 # Install the Python packages that the measurements import
 setup: build/setup.stamp

@@ -1,7 +1,7 @@
 * Power-down current with CLK running and EN low
 
 .include macro.spice
-.include ../build/seq/vref_seq_gl.spice
+.include ../build/flow/vref_seq_routed.spice
 .option chgtol=1e-16
 
 * supply ramps from zero so every gated node starts discharged

@@ -1,8 +1,8 @@
-* Enabled supply current with the gate-level sequencer
+* Enabled supply current with the routed sequencer
 
 .include macro.spice
 .include drive.spice
-.include ../build/seq/vref_seq_gl.spice
+.include ../build/flow/vref_seq_routed.spice
 .option chgtol=1e-16
 
 .save i(vvdd) v(READY)

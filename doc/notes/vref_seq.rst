@@ -158,10 +158,12 @@ kit cells by name, so your deck must include the kit's
 Verification
 ------------
 
-The whole-macro benches run the sequencer in both views: the startup, tempco,
-line, powerup and dropout benches through d_cosim, and the supply and shutdown
-benches at gate level, where its current counts in the supply and power-down
-rows. In the gate-level netlist ``ph1`` is the inverse of ``ph2``, so its edges
+The whole-macro benches run the sequencer in three views: the startup, tempco,
+line and powerup benches through d_cosim, the dropout bench on the gate-level
+netlist, and the supply and shutdown benches on the routed netlist
+``build/flow/vref_seq_routed.spice`` of ``make flow`` (notes of the sequencer
+place and route), where its current counts in the supply and power-down rows.
+In both netlists ``ph1`` is the inverse of ``ph2``, so its edges
 follow those of ``ph2`` by one gate delay, and the drivers in the core must
 cover it with their break-before-make delays.
 

@@ -15,8 +15,9 @@ Run ``make flow`` from the project root (it is part of ``make all``). It calls
 ``build/flow/`` and runs the flow's own Makefile there with
 ``DESIGN_CONFIG=flow/pnr/config.mk`` and ``WORK_HOME=build/flow``. Nothing is
 written into ``$FLOW_HOME`` and nothing of it is copied into the project. The
-flow uses two threads unless you set ``NUM_CORES``. A whole run took 46 s of
-wall time and 44 s of user CPU time on this machine.
+flow uses two threads unless you set ``NUM_CORES``. Two runs of ``make flow``
+took 46 s and 72 s of wall time (44 s and 66 s of user CPU time) on this
+machine, which other jobs shared.
 
 .. list-table:: Outputs in ``build/flow/``
    :header-rows: 1

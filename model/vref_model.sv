@@ -22,6 +22,7 @@ module vref_model #(
   parameter real BIAS_TAU_NS = 870.0,
   parameter real Q1_FEED = 6.0,
   parameter real Q8_FEED = 2.0,
+  parameter real Q8_FEED_TC = 0.0,
   parameter real REPLICA_FEED = 1.0,
   parameter real BOOST_FEED = 3.0,
 
@@ -35,6 +36,8 @@ module vref_model #(
   // OTA
   parameter real GAIN = 1900.0,
   parameter real GAIN_BOOST = 1150.0,
+  parameter real TAU_RESET_NS = 20.0,
+  parameter real TAU_RESET_BOOST_NS = 20.0,
   parameter real TAU_AMPLIFY_NS = 150.0,
   parameter real TAU_AMPLIFY_BOOST_NS = 80.0,
   parameter real TAU_HOLD_NS = 200.0,
@@ -64,7 +67,7 @@ module vref_model #(
   localparam real VT = KQ * T_K;
   localparam real C_TOT = C_F + C_A + C_B + C_N + C_FO;
 
-  real bias, vbe1, vbe8, vrep, out, target, gain, tau_amplify, tau_hold;
+  real bias, vbe1, vbe8, vrep, out, target, gain, tau_output, tau_hold;
   real vbe1_reset, vn_reset;
   real phase_ns, last_phase_ns;
 
@@ -105,11 +108,12 @@ module vref_model #(
     else
       bias = 0.0;
     vbe1 = diode(Q1_FEED * bias, Q1_UNITS);
-    vbe8 = diode(Q8_FEED * bias, Q8_UNITS);
+    vbe8 = diode(Q8_FEED * (1.0 + Q8_FEED_TC * (T_K - T_NOM)) * bias, Q8_UNITS);
     vrep = diode((REPLICA_FEED + (boost ? BOOST_FEED : 0.0)) * bias, 1.0);
 
     gain = boost ? GAIN_BOOST : GAIN;
-    tau_amplify = boost ? TAU_AMPLIFY_BOOST_NS : TAU_AMPLIFY_NS;
+    if (ph1) tau_output = boost ? TAU_RESET_BOOST_NS : TAU_RESET_NS;
+    else     tau_output = boost ? TAU_AMPLIFY_BOOST_NS : TAU_AMPLIFY_NS;
     tau_hold = boost ? TAU_HOLD_BOOST_NS : TAU_HOLD_NS;
 
     // Follow the replica in reset, conserve the charge on N in amplify
@@ -129,7 +133,7 @@ module vref_model #(
       target = out;
 
     // Settle the output and the hold capacitor
-    out = out + (target - out) * (1.0 - $exp(-STEP_NS / tau_amplify));
+    out = out + (target - out) * (1.0 - $exp(-STEP_NS / tau_output));
     if (on && ph3)
       vref = vref + (out - vref) * (1.0 - $exp(-STEP_NS / tau_hold));
     else

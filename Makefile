@@ -7,7 +7,7 @@ BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))
 NETLISTS := $(BLOCKS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics placed netlists seq layout setup startup test clean
+.PHONY: all schematics placed netlists seq layout setup startup model-sweeps test clean
 .SECONDARY:
 
 all: netlists placed seq layout
@@ -64,6 +64,19 @@ build/setup.stamp: requirements.txt
 # Run the start-up bench at typical and show its figures
 startup: all setup
 	signoff sim signoff/vref.toml startup --corner tt --samples 0
+
+# Sweep the model over temperature at each corner and over clock duty at typical
+SWEEP_CORNERS ?= tt slow fast
+DUTY_CORNER ?= tt
+DUTY_POINT ?= 0.3
+
+model-sweeps: all setup
+	@for corner in $(SWEEP_CORNERS); do \
+	  duty=$$( [ $$corner = $(DUTY_CORNER) ] && echo $(DUTY_POINT) ); \
+	  VREF_MODEL_DUTY=$$duty signoff sim signoff/vref.toml model --corner $$corner --samples 0 -j 1 --out build/model/$$corner \
+	    || echo "the model bench failed at $$corner"; \
+	done
+	$(PYTHON) -m vrefmeas.sweeps build/model doc/model "$(SWEEP_CORNERS)" $(DUTY_CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

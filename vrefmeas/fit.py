@@ -66,7 +66,7 @@ def core_capacitors(netlist, node="inn"):
                 raise MeasureError(f"a cap_cmim without its size: {line}")
             if _value(size.get("m", "1")) != 1:
                 raise MeasureError(f"a cap_cmim with m: {line}")
-            mim[other].append((_value(size["w"]), _value(size["l"])))
+            mim[other].append((round(_value(size["w"]), 12), round(_value(size["l"]), 12)))
         elif first.startswith("c") and len(words) >= 4:
             ends = words[1:3]
             if node not in ends or ends[0] == ends[1]:
@@ -76,6 +76,29 @@ def core_capacitors(netlist, node="inn"):
     if not mim:
         raise MeasureError(f"no cap_cmim on {node} in vref_core")
     return dict(mim), dict(wiring)
+
+
+def core_feeds(netlist):
+    """Bias feed units and npn units of Q1, Q8 and the replica, counted in vref_core.
+
+    A feed is a PMOS with its gate on vbp; its drain is whichever of its channel ends is not VDDA.
+    """
+    feeds, units = defaultdict(int), defaultdict(int)
+    for line in subckt_lines(netlist, "vref_core"):
+        words = line.split()
+        if len(words) < 6:
+            continue
+        model = words[5].lower() if words[0].lower().startswith("x") else ""
+        if "pmos" in model and words[2] == "vbp":
+            ends = [node for node in (words[1], words[3]) if node != "VDDA"]
+            feeds[ends[0] if ends else "VDDA"] += 1
+        elif words[0].lower().startswith("x") and len(words) >= 6 and words[5].lower() == "npn13g2":
+            units[words[1]] += 1
+    counts = {"Q1_FEED": feeds["d1"], "Q8_FEED": feeds["d8"], "REPLICA_FEED": feeds["inp"], "BOOST_FEED": feeds["rb1"],
+              "Q1_UNITS": units["d1"], "Q8_UNITS": units["d8"]}
+    if min(counts.values()) == 0:
+        raise MeasureError(f"a diode branch of vref_core has no feed or no npn: {counts}")
+    return {name: float(value) for name, value in counts.items()}
 
 
 def summing_node(mim, wiring, unit_farads):

@@ -16,7 +16,6 @@ from .waveform import MeasureError, read
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-FEEDS = {"Q1_FEED": 6.0, "Q8_FEED": 2.0, "REPLICA_FEED": 1.0, "Q1_UNITS": 8.0, "Q8_UNITS": 64.0}
 GAIN_TEMPERATURES = (0.0, 42.5, 85.0)
 FINE_TEMPERATURES = tuple(float(t) for t in range(0, 86))
 DUTIES = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
@@ -278,6 +277,7 @@ def parameters(corner):
     """Every model parameter at the corner, with the block run it came from."""
     text = corner.netlist.read_text()
     mim, wiring = fit.core_capacitors(text)
+    feeds = fit.core_feeds(text)
     sizes = sorted({size for group in mim.values() for size in group} | {HOLD_SIZE})
     units, wire = capacitors(corner, sizes)
     c = fit.summing_node(mim, wiring, units)
@@ -286,7 +286,7 @@ def parameters(corner):
 
     celsius, wave = diodes(corner)
     bias, bias_error = fit.fit_bias(celsius, wave["unit"])
-    law, diode_error = fit.fit_diodes(celsius, wave["vbe1"], wave["vbe8"], wave["vrep"], wave["unit"], FEEDS)
+    law, diode_error = fit.fit_diodes(celsius, wave["vbe1"], wave["vbe8"], wave["vrep"], wave["unit"], feeds)
     log(f"bias law within {bias_error * 100:.2f} %, diode law within {diode_error * 1e3:.3f} mV")
 
     gain_celsius, idle, boosted = gains(corner)
@@ -318,7 +318,7 @@ def parameters(corner):
     droop = fit.step_at(time, idle_run["vref"], 4.75e-6, 1.15e-6, 1.15e-6) / 2.3e-6
     kick_rise, kick_fall = kick(corner, amplify["out"])
 
-    values = {"TEMP_C": corner.temp, **law, **FEEDS, **bias,
+    values = {"TEMP_C": corner.temp, **law, **feeds, **bias,
               **c, "GAIN": gain, "GAIN_BOOST": gain_boost, **taus, "Q_RESET": q_reset, "C_HOLD": c_hold,
               "Q_HOLD": hold_step * c_hold, "I_LEAK": -droop * c_hold,
               "Q_KICK_RISE": kick_rise * c_hold, "Q_KICK_FALL": kick_fall * c_hold}
@@ -442,6 +442,7 @@ def main(argv=None):
         "transistor_startup_us": transistors["startup_us"],
         "tc_ppm": tempco.box_ppm(temperatures, [row[1] / 1e3 for row in sweep]),
         "core_out_mv": extra["core_out_mv"],
+        "temp_c": values["TEMP_C"],
         "q_reset_fc": values["Q_RESET"] * 1e15,
         "q_reset_boost_fc": extra["q_reset_boost"] * 1e15,
         "gain_db": 20 * math.log10(values["GAIN"]),

@@ -70,15 +70,17 @@ Q_RESET is whatever the charge equation leaves unexplained at the end of the amp
 Agreement
 ---------
 
-``signoff sim signoff/vref.toml model --corner tt --samples 0 -j 1 --out /tmp/h1/runs/tt`` gave, at tt, 2 min 41 s of CPU in all:
+At tt the figures come from ``signoff sim signoff/vref.toml model --corner tt --samples 0 -j 1 --out /tmp/h1/runs/tt`` (2 min 41 s in all). The slow and fast figures come from ``make model-sweeps``, which ran the same command at each corner.
 
 ==========  ==========  ============  ===========  ==========  ==========
 Corner      Model VREF  Transistors   Error        Model tc    Ripple
 ==========  ==========  ============  ===========  ==========  ==========
 tt          619.06 mV   618.64 mV     0.42 mV      23.3 ppm/C  1.00 mV (0.92 mV)
+slow        621.52 mV   620.96 mV     0.56 mV      6.2 ppm/C   3.23 mV (0.94 mV)
+fast        615.96 mV   616.10 mV     0.14 mV      8.4 ppm/C   1.23 mV (1.21 mV)
 ==========  ==========  ============  ===========  ==========  ==========
 
-The ripple in parentheses is the transistors'. The model's start-up was 7.5 us against the transistors' 8.9 us.
+The ripple in parentheses is the transistors'. The model's start-up was 7.5, 20.5 and 4.6 us against the transistors' 8.9, 13.4 and 5.9 us. Ripple and start-up are not judged against the transistors. At the slow corner both are far off, because in the cold the output climbs about 50 mV from the replica level in each amplify phase and the model's single time constant leaves too much of that step when the hold closes. At a clock duty of 30 % at tt the model gave 619.10 mV and the transistors 618.66 mV.
 
 Sweeps
 ------

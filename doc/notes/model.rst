@@ -101,4 +101,4 @@ The first model used the amplify time constant in reset too. At 419 ns the outpu
 Planted fault
 -------------
 
-``tests/faults/q1_feed_on_q8.patch`` puts the sixth Q1 feed unit's drain on the Q8 node, in the description and in the layout. The model bench counts the feeds in the extracted core and runs the fine sweep, so the row ``model_tempco`` is the one that catches it (``[[fault]]`` entry ``q1_feed_on_q8``).
+``tests/faults/q1_feed_on_q8.patch`` puts the sixth Q1 feed unit's drain on the Q8 node, in the description and in the layout. The model bench counts the feeds in the extracted core and runs the fine sweep, so the row ``model_tempco`` is the one that catches it (``[[fault]]`` entry ``q1_feed_on_q8``). On a patched copy (``patch -p1``, ``make schematics netlists layout``, then ``signoff sim signoff/vref.toml model --corner tt --samples 0 -j 1``) the model gave 288 ppm/C against the row's 80 ppm/C, and VREF fell to 569.5 mV (568.9 mV on the transistors, so the model still agreed within 0.55 mV). ``signoff run signoff/vref.toml --only faults`` was not run, because it repeats the bench at all three corners for this fault and runs the other fault too.

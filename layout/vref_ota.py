@@ -30,12 +30,12 @@ ROWS = [
         ("n", 4, 1, ("nc", "out"), ("vnc",)),
         "channel",
         ("p", 3, 1, ("out", "pc"), ("vbc",)),
-        ("p", 1, 2, *DUMMY_P),
-        ("p", 1, 2, ("pc", "VDDA", "pc"), ("a", "a")),
-        ("p", 1, 2, ("a", "VDDA", "pc"), ("a", "a")),
-        ("p", 1, 2, ("c", "VDDA", "b"), ("b", "b")),
-        ("p", 1, 2, ("c", "VDDA", "c"), ("b", "b")),
-        ("p", 1, 2, *DUMMY_P),
+        ("p", 1, 1, *DUMMY_P),
+        ("p", 1, 1, ("pc", "VDDA", "pc"), ("a", "a")),
+        ("p", 1, 1, ("a", "VDDA", "pc"), ("a", "a")),
+        ("p", 1, 1, ("c", "VDDA", "b"), ("b", "b")),
+        ("p", 1, 1, ("c", "VDDA", "c"), ("b", "b")),
+        ("p", 1, 1, *DUMMY_P),
     ]),
 
     # Sink cascode bias, boost inverter and share switches, then the shares MX1 and MX2 at the middle

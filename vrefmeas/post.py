@@ -6,7 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import dropout, loopgain, settling, tempco
+import numpy as np
+
+from . import dropout, loopgain, noise, settling, tempco
 from .waveform import MeasureError, read, read_complex
 
 CYCLE = 4e-6  # one sequencer cycle, four clock periods
@@ -95,8 +97,48 @@ def loop(folder, vdd):
     return figures
 
 
+# Noise band and spot frequencies
+NOISE_BAND = (10.0, 1e9)
+SPOTS = {"1khz": 1e3, "100khz": 1e5}
+RESISTOR_RATIO = (0.8, 1.25)
+
+
+def noise_figures(folder, vdd, temperature):
+    point = loopgain.read_point(folder / "op_hold.txt")
+    loopgain.check_point(point, False)
+    energy = noise.thermal_energy(temperature)
+
+    # Trust no density before the lone rppd shows 4kTR
+    _, check = read(folder / "noise_rppd.txt", ["output", "input"])
+    ratio = noise.resistor_ratio(energy, check["output"], check["input"])
+    low, high = RESISTOR_RATIO
+    if not low <= ratio <= high:
+        raise MeasureError(f"the lone rppd gives {ratio:.3g} times 4kTR, so the poly resistors do not make their thermal noise")
+
+    # Integrate the density at VREF
+    frequency, wave = read(folder / "noise_vref.txt", ["vref"])
+    band = noise.band_rms(frequency, wave["vref"], *NOISE_BAND)
+    spots = {f"density_{name}_nv": noise.spot(frequency, wave["vref"], at) * 1e9 for name, at in SPOTS.items()}
+
+    # Add the sampled kT/C terms
+    # The next stage's 2 pF on VREF is the same cap_cmim as C_H, so the hold term counts it twice.
+    scale, caps = read_complex(folder / "caps.txt", ["unit", "half", "hold"])
+    unit, half, hold = (noise.capacitance(scale[0], caps[name][0]) for name in ("unit", "half", "hold"))
+    hold_ktc = noise.sampled_ktc(energy, 2 * hold)
+    core_ktc = noise.core_ktc(energy, unit, half)
+    total = np.sqrt(band ** 2 + hold_ktc ** 2 + core_ktc ** 2)
+
+    return {"noise_uv_rms": band * 1e6} | spots | {
+        "ktc_hold_uv": hold_ktc * 1e6,
+        "ktc_core_uv": core_ktc * 1e6,
+        "total_uv_rms": float(total) * 1e6,
+        "rppd_noise_ratio": ratio,
+        "unit_ff": unit * 1e15,
+    }
+
+
 BENCHES = {"startup": startup, "tempco": tempco_figures, "line": line, "supply": supply, "shutdown": shutdown,
-           "powerup": powerup, "loopgain": loop, "dropout": dropout_figures}
+           "powerup": powerup, "loopgain": loop, "dropout": dropout_figures, "noise": noise_figures}
 
 
 def main(argv=None):
@@ -104,12 +146,18 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")), help="degrees C, for the noise bench")
     arguments = parser.parse_args(argv)
     if not arguments.vdd > 0:
         parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
     print(f"reading the {arguments.bench} waveforms in {arguments.dir}", file=sys.stderr)
+    if arguments.bench == "noise" and not arguments.temp > -273.15:
+        parser.error("the temperature is unknown: give --temp or set SIGNOFF_TEMP")
     try:
-        figures = BENCHES[arguments.bench](Path(arguments.dir), arguments.vdd)
+        if arguments.bench == "noise":
+            figures = noise_figures(Path(arguments.dir), arguments.vdd, arguments.temp)
+        else:
+            figures = BENCHES[arguments.bench](Path(arguments.dir), arguments.vdd)
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

@@ -7,7 +7,7 @@ BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))
 NETLISTS := $(BLOCKS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics placed netlists seq layout setup startup test clean
+.PHONY: all schematics placed netlists seq layout setup startup plots test clean
 .SECONDARY:
 
 all: netlists placed seq layout
@@ -64,6 +64,12 @@ build/setup.stamp: requirements.txt
 # Run the start-up bench at typical and show its figures
 startup: all setup
 	signoff sim signoff/vref.toml startup --corner tt --samples 0
+
+# Draw the datasheet curves from a finished sign-off run
+RUN ?= build/signoff/vref
+
+plots: setup
+	$(PYTHON) doc/plots.py --run $(RUN)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -115,3 +115,39 @@ no pin capacitance and at ff 0 C and ss 85 C with 50 fF, each time at a differen
 1 kOhm source resistance into a few femtofarads of gate made EN and CLK femtosecond nodes.
 With 200 fF of pin and route capacitance on each, all eleven runs since (the three corners, six
 other supply and temperature pairs and the two crossings) have converged.
+
+Output noise estimate
+---------------------
+
+``benches/noise.sp`` holds the macro in the hold phase with boost low, as the loopgain deck does in its hold setting, and runs ``.noise`` at VREF from 10 Hz to 1 GHz. The bias cell, the core, the OTA, the hold stage and the next stage are all in the deck, with the core and the OTA from their extracted layouts, and VDDA comes from the bench supply. The summing node keeps the loopgain deck's 1 GOhm tie to out, made noiseless with ``noisy=0``, because its own 4 uV/rtHz would swamp VREF below 100 Hz and the macro has no such resistor. ``python3 -m vrefmeas noise`` integrates the density over the whole 10 Hz to 1 GHz band and adds two sampled terms:
+
+=================  ==================================================================
+Term               Estimate
+=================  ==================================================================
+``ktc_hold_uv``    kT / (C_H + C_L), the hold capacitor and the next stage's 2 pF
+``ktc_core_uv``    sqrt(kT (C_A + C_B + C_F)) / C_F, left on the summing node by reset
+``total_uv_rms``   the band and both terms added in power
+=================  ==================================================================
+
+The unit capacitance comes from a lone 5 um x 5 um cap_cmim in the same deck at the corner's capacitor corner, so the kT/C terms follow it. The figures are an estimate, because ngspice has no periodic noise analysis and sees one static phase. They leave out the noise that the 250 kHz sampling folds down, the OTA noise that the offset sampling removes far below the cycle rate and doubles above it, the reset and amplify phases as configurations of their own, the supply, EN and CLK, and the wiring capacitance of the extracted core in the kT/C terms. The hold switch's own noise is in the band as well as in ``ktc_hold_uv``, so the total errs high by that much. Most of the band is the OTA's input pair and mirror diodes, the input diode QR and its feed MPR1, and in the same deck run on the schematics these gave two thirds of the power at tt. They act like the OTA's offset, which the reset phase samples, so the band errs high too. Flicker noise is 31 % of the band at tt and 37 % at the slow corner.
+
+``signoff sim signoff/vref.toml noise --corner CORNER --samples 0 -j 1`` gives:
+
+=======================  ======  ======  ======
+Figure                   tt      slow    fast
+=======================  ======  ======  ======
+noise_uv_rms             235.5   216.9   274.1
+density_1khz_nv          1549    1582    1618
+density_100khz_nv        339.0   326.0   358.3
+ktc_hold_uv              32.6    29.7    37.5
+ktc_core_uv              172.6   157.2   198.5
+total_uv_rms             293.8   269.5   340.5
+unit_ff                  38.30   42.05   34.56
+=======================  ======  ======  ======
+
+Below 1 kHz the band holds 65 uV at tt. A run takes 5 s. The bench has no row.
+
+Kit traps in the noise run
+--------------------------
+
+KLU breaks ``.noise``, so the deck must not set ``.option klu``. The kit's rppd is the r3_cmc model through OSDI, and its noise is trusted only after a check in every run: the deck runs ``.noise`` on a lone rppd of the bias cell's size, and the measurement fails unless the power is within 0.8 to 1.25 times 4kTR (0.999999 at all three corners). A fully-on thick-oxide switch can give negative thermal noise in this kit. The deck has no header switch, and the thick-oxide devices of the bias cell (XM22 fully on, XM28, XM29, XM38 and XM39) gave positive shares at all three corners when the run's own ``run.sp`` was rerun by hand with a summary point on the noise line. The measurement fails on any density that is not a positive number. In that listing the total of each OSDI device disagrees with its parts by orders of magnitude, while the parts add up in power to ``onoise_total``, so read the parts, never the device totals.

@@ -67,9 +67,10 @@ startup: all setup
 
 # Draw the datasheet curves from a finished sign-off run
 RUN ?= build/signoff/vref
+MODEL ?= doc/model
 
 plots: setup
-	$(PYTHON) doc/plots.py --run $(RUN)
+	$(PYTHON) doc/plots.py --run $(RUN) --model $(MODEL)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

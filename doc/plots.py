@@ -62,13 +62,17 @@ def corner_label(corner, folder):
     return f"{corner} ({process}, {supply:g} V, {temperature:g} C)"
 
 
-def netlist(folder):
-    """Which blocks the run took from extracted layouts, from the cells it simulated."""
+def extracted(folder):
+    """The blocks that the run took from extracted layouts, from the cells it simulated."""
     text = need(folder / "cells.spice").read_text()
-    extracted = re.findall(r"^\* (\w+), extracted by Magic", text, re.MULTILINE)
-    if not extracted:
+    return re.findall(r"^\* (\w+), extracted by Magic", text, re.MULTILINE)
+
+
+def netlist(folder):
+    blocks = extracted(folder)
+    if not blocks:
         return "whole macro, every block from its schematic"
-    return f"whole macro, {' and '.join(extracted)} extracted, the other blocks from their schematics"
+    return f"whole macro, {' and '.join(blocks)} extracted, the other blocks from their schematics"
 
 
 def rows(path):
@@ -177,21 +181,67 @@ def mismatch(run, out):
     return mean, sigma
 
 
+# Curves of the model, with the transistor points beside them
+
+def tempco(run, model, out):
+    blocks = " and ".join(extracted(run / "tempco" / "tt")) or "no block"
+    plot, axes = figure("VREF against temperature at each corner",
+                        f"lines: model in 1 C steps (doc/model); points: tempco bench, {blocks} extracted")
+    for corner in CORNERS:
+        path = model / f"fine_sweep_{corner}.csv"
+        sweep = rows(path)
+        axes.plot(column(sweep, "temp_c", path), column(sweep, "model_vref_mv", path), color=COLOURS[corner], lw=1.2,
+                  label=f"{corner}, model")
+        points = []
+        for temperature in TEMPERATURES:
+            time, wave = waveform(run / "tempco" / corner / f"tempco_{temperature:g}.txt", ["vref"])
+            points.append(settling.final_value(time, wave["vref"], CYCLE, 1) * 1e3)
+        axes.plot(TEMPERATURES, points, "o", color=COLOURS[corner], ms=5, label=f"{corner}, transistors")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("settled VREF (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, ncol=3, loc="lower center", bbox_to_anchor=(0.5, 0.2))
+    save(plot, out, "vref_tempco.png", "the tempco bench, and the model sweeps of make model-sweeps")
+
+
+def duty(run, model, out, corner="tt"):
+    path = model / f"duty_sweep_{corner}.csv"
+    sweep = rows(path)
+    cycle = column(sweep, "duty", path) * 100
+    transistor = column(sweep, "transistor_vref_mv", path)
+    if np.count_nonzero(np.isfinite(transistor)) != 1:
+        raise Missing(f"{path} holds {np.count_nonzero(np.isfinite(transistor))} transistor points, not one")
+    plot, axes = figure(f"VREF against the duty of the bench clock at {corner}",
+                        "line: real-number model (doc/model); point: whole macro at transistor level, from the model bench")
+    axes.plot(cycle, column(sweep, "model_vref_mv", path), color=COLOURS[corner], lw=1.2, marker=".", label="model")
+    axes.plot(cycle, transistor, "o", color="0.2", ms=6, label="transistors")
+    axes.set_xlabel("clock duty (%)")
+    axes.set_ylabel("settled VREF (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(plot, out, "vref_duty.png", "the model sweeps of make model-sweeps")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from a finished sign-off run.")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "vref",
                         help="the folder of a finished 'signoff run signoff/vref.toml'")
+    parser.add_argument("--model", type=Path, default=ROOT / "doc" / "model", help="the model's sweeps")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args(argv)
     run = arguments.run.resolve() / "spec"
+    model = arguments.model.resolve()
     print(f"reading the sign-off run in {run}")
+    print(f"reading the model sweeps in {model}")
     try:
         startup(run, arguments.out)
         ripple(run, arguments.out)
         mean, sigma = mismatch(run, arguments.out)
         print(f"mismatch: mean {mean:.3f} mV, sigma {sigma:.3f} mV")
+        tempco(run, model, arguments.out)
+        duty(run, model, arguments.out)
     except (Missing, MeasureError) as error:
-        print(f"error: {error}; run 'signoff run signoff/vref.toml' or give --run", file=sys.stderr)
+        print(f"error: {error}; run 'signoff run signoff/vref.toml' and 'make model-sweeps', or give --run and --model", file=sys.stderr)
         return 1
     return 0
 

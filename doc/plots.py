@@ -233,6 +233,7 @@ def main(argv=None):
     model = arguments.model.resolve()
     print(f"reading the sign-off run in {run}")
     print(f"reading the model sweeps in {model}")
+    arguments.out.mkdir(parents=True, exist_ok=True)
     try:
         startup(run, arguments.out)
         ripple(run, arguments.out)

@@ -7,7 +7,7 @@ BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))
 NETLISTS := $(BLOCKS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics placed netlists seq flow layout setup startup model-sweeps test clean
+.PHONY: all schematics placed netlists seq flow layout setup startup model-sweeps plots test clean
 .SECONDARY:
 
 all: netlists placed seq flow layout
@@ -81,6 +81,13 @@ model-sweeps: all setup
 	    || echo "the model bench failed at $$corner"; \
 	done
 	$(PYTHON) -m vrefmeas.sweeps build/model doc/model "$(SWEEP_CORNERS)" $(DUTY_CORNER)
+
+# Draw the datasheet curves from a finished sign-off run
+RUN ?= build/signoff/vref
+MODEL ?= doc/model
+
+plots: setup
+	$(PYTHON) doc/plots.py --run $(RUN) --model $(MODEL)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,12 @@
 .include ../build/seq/vref_seq_gl.spice
 .option chgtol=1e-16
 
+* Solve with KLU
+* It takes a fifth to a third less CPU than the default solver here, with the same
+* figures. The startup, line and loopgain decks keep the default solver, because
+* under KLU their operating point failed at ss with 1.32 V and in mismatch samples.
+.option klu
+
 * Supply on, off for 5 us from 23 us, back in 10 us
 vvdd VDD 0 PWL(0 {vdd} 22u {vdd} 23u 0 28u 0 38u {vdd})
 ren VDD EN 1k

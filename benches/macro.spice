@@ -1,11 +1,5 @@
 * Macro under test with its next-stage load
 
-* Solve with KLU
-* On the whole macro it takes a fifth to a third less CPU than the default solver, with
-* the same figures. The loopgain deck does not include this file and keeps the default
-* solver, because under KLU its operating point did not converge.
-.option klu
-
 .include ../netlist/vref_top.spice
 .include ../build/cells/vref_pgate.spice
 .include ../build/cells/vref_bias.spice

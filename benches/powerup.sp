@@ -3,6 +3,12 @@
 .include macro.spice
 .include ../netlist/vref_seq_cosim.spice
 
+* Solve with KLU
+* It takes a fifth to a third less CPU than the default solver here, with the same
+* figures. The startup, line and loopgain decks keep the default solver, because
+* under KLU their operating point failed at ss with 1.32 V and in mismatch samples.
+.option klu
+
 vvdd VDD 0 PWL(0 0 10u {vdd})
 ren VDD EN 1k
 vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)

@@ -5,6 +5,12 @@
 .include ../build/flow/vref_seq_routed.spice
 .option chgtol=1e-16
 
+* Solve with KLU
+* It takes a fifth to a third less CPU than the default solver here, with the same
+* figures. The startup, line and loopgain decks keep the default solver, because
+* under KLU their operating point failed at ss with 1.32 V and in mismatch samples.
+.option klu
+
 .save i(vvdd) v(READY)
 .control
 tran 10n 28u

@@ -254,8 +254,6 @@ ven en_src 0 PULSE(0 {{vdd}} 1u 5n 5n 1 2)
 ren en_src EN 1k
 vclk clk_src 0 PULSE(0 {{vdd}} 0.5u 5n 5n {high:.4g} {low:g})
 rclk clk_src CLK 1k
-* Solve with KLU, as the whole-macro benches do
-.option klu
 .control
 save v(VREF) v(EN) v(READY)
 {option}tran 10n {stop_us}u

@@ -39,7 +39,7 @@ Model bench
 
 The command bench ``model`` in ``signoff/vref.toml`` (``python3 -m vrefmeas model``) runs, at each corner, the block decks below through the corner's header and netlist, fits the parameters, runs the model in Icarus at the corner's temperature and at every degree from 0 C to 85 C, and runs the whole macro as the startup bench does (31 us). It prints ``model_error_mv``, the absolute difference between the model's settled VREF and the transistors', along with the model's ``vref_mv``, ``ripple_mv``, ``startup_us`` and ``tc_ppm`` and the transistors' ``transistor_vref_mv``, ``transistor_ripple_mv`` and ``transistor_startup_us``. Any ngspice error, missing file or failed fit makes it exit 1. The fitted parameters are written to ``parameters.csv`` and the fine sweep to ``fine_sweep.csv`` in the run folder.
 
-The row ``model_agreement`` (at most 2 mV at every corner) judges ``model_error_mv``, and the project's row ``model_tempco`` holds ``tc_ppm`` to 80 ppm/C.
+The row ``model_agreement`` (at most 2 mV at every corner) judges ``model_error_mv``, the project's row ``model_tempco`` holds ``tc_ppm`` to 80 ppm/C, and ``model_vref_typical`` holds the model's settled VREF at tt to the window of ``vref_typical`` (614 to 626 mV).
 
 ==========================================  =====================  ==========================================================
 Parameter                                   tt value               Block run
@@ -101,4 +101,4 @@ The first model used the amplify time constant in reset too. At 419 ns the outpu
 Planted fault
 -------------
 
-``tests/faults/q1_feed_on_q8.patch`` puts the sixth Q1 feed unit's drain on the Q8 node, in the description and in the layout. The model bench counts the feeds in the extracted core and runs the fine sweep, so the row ``model_tempco`` is the one that catches it (``[[fault]]`` entry ``q1_feed_on_q8``). On a patched copy (``patch -p1``, ``make schematics netlists layout``, then ``signoff sim signoff/vref.toml model --corner tt --samples 0 -j 1``) the model gave 288 ppm/C against the row's 80 ppm/C, and VREF fell to 569.5 mV (568.9 mV on the transistors, so the model still agreed within 0.55 mV). ``signoff run signoff/vref.toml --only faults`` was not run, because it repeats the bench at all three corners for this fault and runs the other fault too.
+``tests/faults/q1_feed_on_q8.patch`` puts the sixth Q1 feed unit's drain on the Q8 node, in the description and in the layout. The model bench counts the feeds in the extracted core and runs the fine sweep, so both model rows move. The fault entry ``q1_feed_on_q8`` is judged by ``model_vref_typical``, which runs at tt alone, so that the fault costs one bench run in CI rather than three. On a patched copy (``patch -p1``, ``make schematics netlists layout``, then ``signoff sim signoff/vref.toml model --corner tt --samples 0 -j 1``) the model gave 288 ppm/C against the row's 80 ppm/C, and VREF fell to 569.5 mV (568.9 mV on the transistors, so the model still agreed within 0.55 mV). The catch in CI is recorded in the README.

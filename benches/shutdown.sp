@@ -6,8 +6,8 @@
 
 * Solve with KLU
 * It takes a fifth to a third less CPU than the default solver here, with the same
-* figures. The startup, line and loopgain decks keep the default solver, because
-* under KLU their operating point failed at ss with 1.32 V and in mismatch samples.
+* figures. The startup, tempco, line and loopgain decks keep the default solver,
+* because under KLU their operating points failed in some runs.
 .option klu
 
 * supply ramps from zero so every gated node starts discharged

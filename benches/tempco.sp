@@ -4,12 +4,6 @@
 .include drive.spice
 .include ../netlist/vref_seq_cosim.spice
 
-* Solve with KLU
-* It takes a fifth to a third less CPU than the default solver here, with the same
-* figures. The startup, line and loopgain decks keep the default solver, because
-* under KLU their operating point failed at ss with 1.32 V and in mismatch samples.
-.option klu
-
 .save v(VREF)
 .control
 foreach temperature 0 21.25 42.5 63.75 85

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, post, settling, tempco
+from . import fit, post, settling, tempco, waveform
 from .waveform import MeasureError, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -356,13 +356,8 @@ def run_model(folder, values, duty=0.5, name="model"):
 
 def trace_figures(path):
     """VREF, ripple and start-up from a model trace: time, VREF and READY columns."""
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is garbled: {error}") from None
-    if table.shape[1] != 3 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
+    table = waveform._table(path, 3)
+    if table.shape[0] < 100:
         raise MeasureError(f"{path} does not hold a whole trace")
     time, vref, ready = table[:, 0], table[:, 1], table[:, 2]
     final = settling.final_value(time, vref, CYCLE, 2)

@@ -119,7 +119,7 @@ The project needs the `signoff` command. CI builds everything from source and ru
 
 ## Simulation time
 
-The latest whole `.ci/run`, on a clean clone of commit 7ab8aaf with an empty HOME, took 28 min 43 s and 157.8 CPU minutes on 8 cores, and failed: under KLU the tempco deck's operating point did not converge at tt and fast, so those two runs stopped at once and the figures of time are low by about their share (two runs of about 11 CPU minutes each). `make model-sweeps` ran beside it on one core. Commit 1775107 puts the tempco deck back on the default solver; its whole `.ci/run` has not finished yet. The dropout runs start about 750 s into the rows, after every locked row's runs, and take about 660 s each under KLU, so they still end last. The estimate for the whole run with tempco on the default solver is about 33 minutes, over the 30-minute budget, and a shorter dropout deck (its 22 us of start-up before the dropout) is the next step.
+The latest whole `.ci/run`, on a clean clone of commit 1775107 with an empty HOME, took 30 min 8.7 s and 173.4 CPU minutes (user time of `time bash .ci/run`) on this machine's 8 cores, and passed: SIGNOFF PASS for vref, vref_core and vref_ota, with every planted fault caught. The CPU time meets its budget of 200 minutes, and the wall time misses its 30 minutes by 9 s. The dropout runs start about 750 s into the rows, after every locked row's runs, and end last. A shorter dropout deck (its 22 us of start-up before the dropout) is the next step. The run before it, of commit 7ab8aaf, took 28 min 43 s and 157.8 CPU minutes and failed, because under KLU the tempco deck's operating point did not converge at tt and fast. Commit 1775107 put the tempco deck back on the default solver.
 
 The whole of `.ci/run` on a clean clone of commit e216603 with an empty HOME took 37 min 9 s and 196 CPU minutes (user time of `time bash .ci/run`) on this machine's 8 cores, against a budget of 30 minutes and 200 CPU minutes. Another simulation job shared the machine during part of that run. A second `.ci/run` of commit db8542b, the same design with the benches listed in another order, took 36 min 41 s and 203.5 CPU minutes with the machine to itself, so the CPU time is at its budget too. `signoff run signoff/vref.toml` spent 2,034 s on the rows and 147 s on the planted circuit fault, and the two block configurations took under a minute together. The wall time misses its budget because of the dropout bench: 76 us of the whole macro with the sequencer as kit cells at transistor level, 740 to 790 CPU seconds a corner when run alone, and it starts late in the run. signoff starts the runs in the order of the rows, locked rows first, so the dropout runs began 16 to 18 minutes into the rows and ended last. Moving the bench up in `signoff/vref.toml` did not change that order. The next step is a shorter dropout deck (its 22 us of start-up before the dropout is the part to save). The previous state of the design took 36 minutes and 230 CPU minutes.
 

@@ -7,7 +7,7 @@ BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))
 NETLISTS := $(BLOCKS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics placed netlists seq flow layout setup startup model-sweeps plots test clean
+.PHONY: all schematics placed netlists seq flow layout setup startup model-sweeps plots datasheet-rows test clean
 .SECONDARY:
 
 all: netlists placed seq flow layout
@@ -88,6 +88,13 @@ MODEL ?= doc/model
 
 plots: setup
 	$(PYTHON) doc/plots.py --run $(RUN) --model $(MODEL)
+
+# Write the datasheet's table of rows from the figures of finished sign-off runs
+RUNS ?= build/signoff
+LABEL ?= $(error LABEL names the run that made the figures, for instance LABEL="the CI run of commit abc1234")
+
+datasheet-rows:
+	$(PYTHON) doc/datasheet_rows.py --run $(RUNS) --label "$(LABEL)"
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -96,7 +96,7 @@ The macro, as it first met every row on its schematics at tt, slow and fast, was
      - The loopgain bench ran only the idle OTA and did not check its operating point, which ngspice may silently take from a transient.
      - Misleads the phase-margin figures
      - The bench also runs every phase with boost high and prints its operating point, which the measurement rejects when it is out of bounds.
-     - Rows ``phase_margin_reset_boost``, ``phase_margin_amplify_boost`` and ``phase_margin_hold_boost``. The amplify row misses at the fast corner (53.2 deg) and stands in ``signoff/pending``
+     - Rows ``phase_margin_reset_boost``, ``phase_margin_amplify_boost`` and ``phase_margin_hold_boost``. The amplify row missed at the fast corner (53.2 deg) until the OTA's mirror devices were shortened from 2 um to 1 um; it is now 60.3 deg there (bench notes, section Boosted amplify margin at the fast corner)
    * - LR4
      - After a short dropout the power-on reset did not fire, so the latch, the synchroniser and ready_raw could return in their set state and raise READY with VREF wrong. The dropout bench gave READY 7.0 us before VREF settled at tt.
      - A mode may misbehave (false READY)

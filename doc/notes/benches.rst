@@ -53,25 +53,28 @@ OTA supply current         within a factor of 1.5 of 11 bias units idle, 25 unit
 
 The OTA draws its tail (four units idle, twelve boosted), three times the excess of each half current over its fixed share in the two mirror outputs (one unit idle, four boosted), and one unit for its cascode bias. Counting in bias units takes the spread of the unit current over the corners out of the bound, so a boost that does not switch, or one that stays on, fails at every corner. The tail itself cannot be probed, because the OTA is simulated from its extracted layout and its devices are renumbered. A transient operating point (see above) leaves out or VREF far from these bounds and is caught the same way.
 
-``signoff sim signoff/vref.toml loopgain --corner CORNER --samples 0`` gives, with the core and the OTA from their extracted layouts:
+``signoff sim signoff/vref.toml loopgain --corner tt,slow,fast --samples 0`` gives, with the core and the OTA from their extracted layouts and the OTA's mirror devices 1 um long (commit 7143658 and after):
 
 =============================  ======  ======  ======
 Figure                         tt      slow    fast
 =============================  ======  ======  ======
-pm_reset_deg                   81.3    85.8    76.2
-pm_amplify_deg                 78.0    82.2    73.1
-pm_hold_deg                    101.7   104.9   96.9
-pm_reset_boost_deg             61.4    68.4    56.6
-pm_amplify_boost_deg           57.9    64.9    53.2
-pm_hold_boost_deg              115.2   119.8   105.8
-ugf_amplify_boost_mhz          7.11    6.42    8.39
-out_amplify_boost_v            0.667   0.707   0.584
-vref_amplify_boost_v           0.668   0.707   0.592
-OTA current idle (units)       9.7     9.5     9.9
-OTA current boosted (units)    22.0    21.5    22.5
+pm_reset_deg                   88.3    92.1    84.1
+pm_amplify_deg                 84.9    88.9    80.4
+pm_hold_deg                    103.2   106.4   98.6
+pm_reset_boost_deg             68.7    75.1    64.1
+pm_amplify_boost_deg           65.3    72.4    60.3
+pm_hold_boost_deg              119.0   123.2   109.0
+ugf_amplify_boost_mhz          8.40    7.38    10.10
+out_amplify_boost_v            0.667   0.707   0.583
+vref_amplify_boost_v           0.667   0.707   0.591
+OTA current idle (units)       9.7     9.5     10.0
+OTA current boosted (units)    22.1    21.5    22.7
 =============================  ======  ======  ======
 
-The boosted amplify margin misses its row at the fast corner. With ``--schematic`` it is 44.8 degrees there, with the crossover at 16.7 MHz against 8.0 MHz with boost low. The boost shares hold the mirror diodes near their idle current, so the poles at the mirror nodes stay where they are with boost low while the gm of the input pair triples, and the crossover moves up to them. The run takes 26 s of CPU at tt.
+Boosted amplify margin at the fast corner
+-----------------------------------------
+
+With the mirror devices MD1, MO1, MD2 and MO2 2 um long, the same run gave a boosted amplify margin of 53.2 degrees at the fast corner (57.9 at tt, 64.9 at slow), below the row's 55, and 44.8 degrees with ``--schematic``, with the crossover at 16.7 MHz against 8.0 MHz with boost low. Cause: the boost shares hold the mirror diodes near their idle current, so the poles at the mirror nodes (near 7 MHz at that current, from the 2 um gate area) stay where they are with boost low while the gm of the input pair triples, and the crossover moves up to them. Fix: the four mirror devices are 1 um long in the schematic and the layout, which halves their gate capacitance and so roughly doubles the frequency of those poles; the margins are those of the table above, and the boosted gain still meets its row in the OTA's own configuration. The run takes 26 s of CPU at tt.
 
 Supply dropout bench
 --------------------
@@ -80,23 +83,30 @@ The dropout deck powers the whole macro with EN tied to VDD through 1 kOhm. The 
 
 ``python3 -m vrefmeas dropout`` takes the supply as back when it rises through 90 % of its final value. READY has risen at that moment if it is already above half the supply, and otherwise at its first rise after it. The figure ``ready_margin_us`` is that rise less the time VREF settles within 0.5 % of its final value, counted from the same moment. The measurement fails when READY is not high before the dropout, when it is low at the end of the record and when VREF ends outside the band. A rise of READY while the supply is below 90 % is not counted, because the logic cannot hold its outputs low there.
 
-``signoff sim signoff/vref.toml dropout --corner CORNER --samples 0`` gives:
+``signoff sim signoff/vref.toml dropout --corner tt,slow,fast --samples 0 -j 3`` gives, on the current design (1 um OTA mirrors, KLU):
 
 =======================  ======  ======  ======
 Figure                   tt      slow    fast
 =======================  ======  ======  ======
-ready_margin_us          9.93    5.95    12.75
+ready_margin_us          9.97    8.52    12.80
 ready_us                 24.51   35.51   21.51
-settle_us                14.58   29.56   8.76
+settle_us                14.53   26.99   8.70
 vref_mv                  618.6   620.5   616.1
 =======================  ======  ======  ======
 
-``ready_us`` and ``settle_us`` count from the moment the supply is back. With the previous power gating the same deck gave -7.00 us at tt, with READY already high then. A run takes 751 s of CPU at tt and 786 s at the slow corner, so the bench allows 60 minutes.
+``ready_us`` and ``settle_us`` count from the moment the supply is back. With the previous power gating the same deck gave -7.00 us at tt, with READY already high then. With the default solver a run took 751 s of CPU at tt and 786 s at the slow corner; under KLU the three runs of the table above took 31 CPU minutes together (10 min 35 s on three cores). The bench allows 60 minutes.
+
+Where a shorter record was looked for, to save CI time: the supply is back at 37 us, and at the slow corner READY rises 35.5 us later, at 72.5 us, so the record cannot end much before its 76 us. READY first rises near 19.5 us, so the 22 us before the dropout could lose at most about 1.5 us, 2 % of the run. The deck was left as it is.
 
 Operating point of the dropout deck
 -----------------------------------
 
 The first dropout deck set the enable latch, the synchroniser and the sequencer's flops by ``.ic`` so that the run began ready. The operating point then had VDDA on, and at the slow corner gmin stepping, source stepping and the transient operating point all failed at an npn of the core. Starting from ``uic`` with every state node set did not help either, because the decoupling capacitors start discharged whatever ``.ic`` says. The deck now sets only the enable latch clear, so the operating point has the rails off, and lets the macro start from the first CLK edge. That costs 22 us of simulated time.
+
+Sparse solver (KLU)
+-------------------
+
+``.option klu`` took a fifth to a third less CPU than the default solver in the dropout, powerup, supply and shutdown decks, with the same figures, and those decks keep it. It failed elsewhere: the operating point of the startup and line decks at ss with 1.32 V did not converge, nor did two of three mismatch samples of the startup deck, the loopgain deck's operating points, or the tempco deck at tt and fast, where the whole CI run of commit 7ab8aaf ended SIGNOFF FAIL for that reason. Adding gmin or shunt resistance did not make them converge reliably. Cause: not found. The extracted npn13G2 instances carry no ``selft=0``, so each has a self-heating node, but no run tested whether that is the cause. Fix: those decks stay on the default solver (commit 1775107), and each deck that sets KLU says so in a comment. KLU also breaks ``.noise`` (see below).
 
 Block decks of the notes
 ------------------------
@@ -129,23 +139,27 @@ Term               Estimate
 ``total_uv_rms``   the band and both terms added in power
 =================  ==================================================================
 
-The unit capacitance comes from a lone 5 um x 5 um cap_cmim in the same deck at the corner's capacitor corner, so the kT/C terms follow it. The figures are an estimate, because ngspice has no periodic noise analysis and sees one static phase. They leave out the noise that the 250 kHz sampling folds down, the OTA noise that the offset sampling removes far below the cycle rate and doubles above it, the reset and amplify phases as configurations of their own, the supply, EN and CLK, and the wiring capacitance of the extracted core in the kT/C terms. The hold switch's own noise is in the band as well as in ``ktc_hold_uv``, so the total errs high by that much. Most of the band is the OTA's input pair and mirror diodes, the input diode QR and its feed MPR1, and in the same deck run on the schematics these gave two thirds of the power at tt. They act like the OTA's offset, which the reset phase samples, so the band errs high too. Flicker noise is 31 % of the band at tt and 37 % at the slow corner.
+The unit capacitance comes from a lone 5 um x 5 um cap_cmim in the same deck at the corner's capacitor corner, so the kT/C terms follow it. The figures are an estimate, because ngspice has no periodic noise analysis and sees one static phase. They leave out the noise that the 250 kHz sampling folds down, the OTA noise that the offset sampling removes far below the cycle rate and doubles above it, the reset and amplify phases as configurations of their own, the supply, EN and CLK, and the wiring capacitance of the extracted core in the kT/C terms. The hold switch's own noise is in the band as well as in ``ktc_hold_uv``, so the total errs high by that much. Most of the band is the OTA's input pair and mirror diodes, the input diode QR and its feed MPR1, and in the same deck run on the schematics these gave two thirds of the power at tt. They act like the OTA's offset, which the reset phase samples, so the band errs high too. With the 2 um mirrors, flicker noise was 31 % of the band at tt and 37 % at the slow corner.
 
 ``signoff sim signoff/vref.toml noise --corner CORNER --samples 0 -j 1`` gives:
 
 =======================  ======  ======  ======
 Figure                   tt      slow    fast
 =======================  ======  ======  ======
-noise_uv_rms             235.5   216.9   274.1
-density_1khz_nv          1549    1582    1618
-density_100khz_nv        339.0   326.0   358.3
+noise_uv_rms             268.9   250.0   308.7
+density_1khz_nv          2094    2115    2180
+density_100khz_nv        369.2   353.8   391.3
 ktc_hold_uv              32.6    29.7    37.5
 ktc_core_uv              172.6   157.2   198.5
-total_uv_rms             293.8   269.5   340.5
+total_uv_rms             321.2   296.8   368.9
 unit_ff                  38.30   42.05   34.56
 =======================  ======  ======  ======
 
-Below 1 kHz the band holds 65 uV at tt. A run takes 5 s. The bench has no row.
+These are the figures of the OTA with 1 um mirror devices (commit 7143658 and after). With the
+earlier 2 um mirrors the band was 235.5, 216.9 and 274.1 uV and the total 293.8, 269.5 and
+340.5 uV. The shorter mirrors have half the gate area each, and the density at 1 kHz rose by
+about a third, which points to their flicker noise; no run split the band by device again. Below 1 kHz the band held 65 uV at tt with the 2 um
+mirrors; that split was not run again. A run takes 5 s. The bench has no row.
 
 Kit traps in the noise run
 --------------------------

@@ -17,15 +17,8 @@ module vref_seq_reset_tb;
   int failures = 0;
   int checks = 0;
 
-  vref_seq sequencer (
-    .clk_g    (clk_g),
-    .rst_n    (rst_n),
-    .ph1      (ph1),
-    .ph2      (ph2),
-    .ph3      (ph3),
-    .boost    (boost),
-    .ready_raw(ready_raw)
-  );
+  // Every port by its own name
+  vref_seq sequencer (.*);
 
   // Fail on x or z at any output
   // Icarus 13 returns 1 from $isunknown on a concatenation of known bits, so

@@ -37,15 +37,8 @@ module vref_seq_tb;
   bit ready_seen = 1'b0;
   real ready_vref = 0.0;
 
-  vref_seq sequencer (
-    .clk_g    (clk_g),
-    .rst_n    (rst_n),
-    .ph1      (ph1),
-    .ph2      (ph2),
-    .ph3      (ph3),
-    .boost    (boost),
-    .ready_raw(ready_raw)
-  );
+  // Every port by its own name
+  vref_seq sequencer (.*);
 
   vref_model model (
     .on   (on),

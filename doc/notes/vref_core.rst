@@ -4,7 +4,7 @@ Core, OTA and hold stage
 OTA gain without cascodes
 -------------------------
 
-The first cut of ``vref_ota`` had plain mirror outputs with L = 2 um. Its open-loop gain at tt was far below 60 dB, because the output devices at 0.75 uA have only a few megohms of output resistance each. The finite-gain error (C_tot / C_F) (VBE1 - VREF) / A then reaches several millivolts at the ends of the temperature range. A PMOS cascode on ``vbc`` and an NMOS cascode with its own narrow-diode bias were added, and the NMOS cascode was widened to 4 um so that its source stays above 0.12 V at ss. The OTA open-loop bench (``benches/ota_open.sp``, biased by the bias cell, 4 pF load) now gives 65.7 dB at tt, 66.1 dB at the slow corner and 64.4 dB at the fast corner, the same on the extracted layout as on the schematic (``signoff run signoff/vref_ota.toml``).
+The first cut of ``vref_ota`` had plain mirror outputs with L = 2 um. Its open-loop gain at tt was far below 60 dB, because the output devices at 0.75 uA have only a few megohms of output resistance each. The finite-gain error (C_tot / C_F) (VBE1 - VREF) / A then reaches several millivolts at the ends of the temperature range. A PMOS cascode on ``vbc`` and an NMOS cascode with its own narrow-diode bias were added, and the NMOS cascode was widened to 4 um so that its source stays above 0.12 V at ss. The OTA open-loop bench (``benches/ota_open.sp``, biased by the bias cell, 4 pF load) then gave 65.7 dB at tt, 66.1 dB at the slow corner and 64.4 dB at the fast corner, the same on the extracted layout as on the schematic (``signoff run signoff/vref_ota.toml``). Since the mirror devices were shortened to 1 um for the boosted phase margin, it gives 65.9, 66.2 and 64.6 dB (OTA layout notes).
 
 Ripple from the Q8 decoupling capacitor
 ---------------------------------------

@@ -74,33 +74,37 @@ out      out track of the input row
 Results
 -------
 
-The figures at the three corners come from ``signoff run signoff/vref_ota.toml -j 2`` (extracted)
-and ``signoff sim signoff/vref_ota.toml ota_open --schematic -j 2`` (schematic).
+The figures at the three corners come from ``signoff sim signoff/vref_ota.toml ota_open --corner
+tt,slow,fast --samples 0 -j 3`` (extracted) and the same with ``--schematic``, on the OTA with its
+mirror devices MD1, MO1, MD2 and MO2 1 um long (commit 7143658 and after; the bench notes give the
+reason, in the section on the boosted amplify margin). Shortening them moved no other device, and
+the block kept its size.
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          slow        fast
 =====================================  ==========  ==========  ==========
-Open-loop gain, extracted              65.71 dB    66.09 dB    64.41 dB
-Open-loop gain, schematic              65.71 dB    66.09 dB    64.41 dB
-Gain with boost high, extracted        61.26 dB    61.59 dB    60.77 dB
-Gain with boost high, schematic        61.26 dB    61.59 dB    60.77 dB
+Open-loop gain, extracted              65.86 dB    66.16 dB    64.59 dB
+Open-loop gain, schematic              65.86 dB    66.16 dB    64.59 dB
+Gain with boost high, extracted        61.69 dB    62.06 dB    61.11 dB
+Gain with boost high, schematic        61.69 dB    62.06 dB    61.11 dB
 Input common mode                      0.629 V     0.672 V     0.541 V
-OTA supply current                     2.80 uA     2.20 uA     3.93 uA
-OTA supply current, boost high         6.26 uA     4.90 uA     8.80 uA
+OTA supply current                     2.81 uA     2.21 uA     3.96 uA
+OTA supply current, boost high         6.29 uA     4.90 uA     8.86 uA
 =====================================  ==========  ==========  ==========
 
 The crossings of the supply and temperature range come from
 ``signoff sim signoff/vref_ota.toml ota_open -j 1 --corner fast --at vdd=1.08 --at temp=0`` and
-``--corner slow --at vdd=1.32 --at temp=85``, with and without ``--schematic``. The extracted
-and schematic figures agree to 0.01 dB.
+``--corner slow --at vdd=1.32 --at temp=85``, extracted, on the 1 um mirrors. The schematic was
+not run again at the crossings; with the 2 um mirrors its figures there agreed with the extracted
+ones to 0.01 dB.
 
 =====================================  ==================  ==================
 Figure                                 ff, 1.08 V, 0 C     ss, 1.32 V, 85 C
 =====================================  ==================  ==================
-Open-loop gain                         66.51 dB            63.43 dB
-Gain with boost high                   60.47 dB            61.01 dB
-OTA supply current                     2.95 uA             2.97 uA
-OTA supply current, boost high         6.65 uA             6.55 uA
+Open-loop gain                         66.51 dB            63.63 dB
+Gain with boost high                   60.94 dB            61.41 dB
+OTA supply current                     2.96 uA             2.98 uA
+OTA supply current, boost high         6.68 uA             6.57 uA
 =====================================  ==================  ==================
 
 The block measures 126.32 um by 32.35 um (4086 um2). The kit's DRC deck finds no violation,

@@ -1,19 +1,9 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "doc" / "datasheet_rows.py"
 SHEET = "# sheet\n\n<!-- ROWS_BEGIN: filled in -->\n<!-- ROWS_END -->\n\ntail\n"
-
-
-@pytest.fixture(scope="module")
-def rows():
-    spec = importlib.util.spec_from_file_location("datasheet_rows", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def configs():

@@ -1,20 +1,10 @@
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "doc" / "plots.py"
 CORNER_LINES = {"tt": "* run at tt, 1.2 V, 27 C", "slow": "* run at ss, 1.08 V, 0 C, res wcs, cap wcs, hbt wcs",
                 "fast": "* run at ff, 1.32 V, 85 C, res bcs, cap bcs, hbt bcs"}
-
-
-@pytest.fixture(scope="module")
-def plots():
-    spec = importlib.util.spec_from_file_location("plots", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def write_startup(folder, line, final, supply=1.2):

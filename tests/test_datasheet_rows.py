@@ -1,6 +1,5 @@
 from pathlib import Path
 
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SHEET = "# sheet\n\n<!-- ROWS_BEGIN: filled in -->\n<!-- ROWS_END -->\n\ntail\n"

@@ -1,7 +1,4 @@
-from pathlib import Path
-
 import numpy as np
-import pytest
 
 CORNER_LINES = {"tt": "* run at tt, 1.2 V, 27 C", "slow": "* run at ss, 1.08 V, 0 C, res wcs, cap wcs, hbt wcs",
                 "fast": "* run at ff, 1.32 V, 85 C, res bcs, cap bcs, hbt bcs"}

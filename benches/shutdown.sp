@@ -11,6 +11,9 @@
 .option klu
 
 * supply ramps from zero so every gated node starts discharged
+* The record runs to 30 us, so that the power-on reset has finished charging its timer at every
+* corner before the last 4 us, over which the current is averaged: at tt a 14 us record still
+* held its switching and charging current, 85 nA averaged over 10 us to 14 us.
 vvdd VDD 0 PWL(0 0 2u {vdd})
 ven en_src 0 0
 ren en_src EN 1k
@@ -19,7 +22,7 @@ rclk clk_src CLK 1k
 
 .save i(vvdd) v(READY)
 .control
-tran 10n 14u
+tran 10n 30u
 let idd = -i(vvdd)
 wrdata shutdown.txt idd v(READY)
 .endc

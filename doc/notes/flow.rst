@@ -223,7 +223,9 @@ synthesised netlist are those of the CI run in the project's Results section.
      - at most 100 nA
 
 The clock tree and the port buffers add 0.06 uA to the enabled current. The
-supply run took 362 s of wall time in ngspice and the shutdown run 84 s.
+supply run took 362 s of wall time in ngspice and the shutdown run 84 s. These
+power-down figures come from the 14 us record of the shutdown deck; the deck now
+runs 30 us (power-gating notes, section Power-down current).
 
 Problems met
 ------------

@@ -178,13 +178,42 @@ Row                                      tt         ss         ff
 =======================================  =========  =========  =========
 dropout_ready (dropout, us)              9.93       5.95       12.75
 powerup_ready (powerup, us)              9.65       2.01       12.62
-powerdown_current (shutdown, nA)         --         --         13.65
+powerdown_current (shutdown, nA)         --         --         13.65 (14 us record)
 =======================================  =========  =========  =========
 
 The power-down current was 12.50 nA at ff before the detector was added. The difference is the
 timer capacitor, which the detector holds empty for the first microsecond of the shutdown
 bench's supply ramp, so it is still charging through the bench's averaging window. por_c is
 2.2 mV below VDD at 13.9 us, and without MB7 the bench gives 12.56 nA.
+
+Power-down current
+------------------
+
+The shutdown deck ramps VDD in 2 us with EN low and CLK running, and averages the supply
+current over the last 4 us of its record. With a 14 us record the fast corner gave 13.65 nA
+(table above), and a run at tt (``signoff sim signoff/vref.toml shutdown --corner tt --samples 0``)
+gave 84.96 nA, far above the fast corner, although leakage grows with temperature. The current
+averaged over each microsecond of that tt run fell from 1.7 uA at 8 to 9 us to 42 nA at 13 to 14 us, so the window held the end of the power-on reset, not the
+current of the macro at rest. The deck now runs 30 us. ``signoff sim signoff/vref.toml shutdown
+--corner tt,slow,fast --samples 0 -j 3`` then gives, with the supply current averaged over
+2 us steps of each run:
+
+======  ==================  =======================  ================  =================
+Corner  Before the largest  Largest step             From 28 to 30 us  ``ioff_na``, from
+        step                                                           26 to 30 us
+======  ==================  =======================  ================  =================
+tt      152 nA to 312 nA    1.3 uA, 8 us to 10 us    0.018 nA          0.024 nA
+slow    71 nA to 86 nA      398 nA, 18 us to 20 us   7.8 nA            11.6 nA
+fast    258 nA              2.7 uA, 4 us to 6 us     1.88 nA           1.88 nA
+======  ==================  =======================  ================  =================
+
+The deck saves only the supply current and READY, so the largest step is taken to be the
+power-on reset releasing (its Schmitt trigger switching as por_c charges), which these runs do
+not show directly. At the fast corner the current is flat from 18 us on, so its 1.88 nA is the
+macro at rest, and the row ``powerdown_current`` (fast corner only) judges that. At the slow
+corner the largest step comes only at 18 us to 20 us and the current is still falling at 30 us,
+so 11.6 nA bounds the current at rest there from above. For the first 10 us to 20 us after VDD
+comes up with EN low, the macro draws 70 nA to 310 nA, and up to a few microamperes for 2 us.
 
 The enable deck takes 51 s of CPU at tt.
 

@@ -19,27 +19,27 @@ BEGIN = "<!-- ROWS_BEGIN"
 END = "<!-- ROWS_END -->"
 GENERATOR = "make datasheet-rows (doc/datasheet_rows.py)"
 
-# Where each bench's figures come from
-MACRO = "extraction of vref_core and vref_ota, schematics of vref_bias, vref_pgate and vref_sh"
+# Where each bench's figures come from. "Extracted core and OTA" means the whole macro with
+# vref_core and vref_ota from their extracted layouts and the other analog blocks as schematics.
 SOURCES = {
-    "startup": MACRO + ", sequencer RTL through d_cosim",
-    "tempco": MACRO + ", sequencer RTL through d_cosim",
-    "line": MACRO + ", sequencer RTL through d_cosim",
-    "powerup": MACRO + ", sequencer RTL through d_cosim",
-    "dropout": MACRO + ", sequencer as synthesised kit cells",
-    "supply": MACRO + ", sequencer as placed and routed kit cells",
-    "shutdown": MACRO + ", sequencer as placed and routed kit cells",
-    "loopgain": "extraction of vref_core and vref_ota, schematics of vref_bias and vref_sh",
-    "model": "model, with its parameters from block runs at the corner",
-    "biasstart": "schematics of vref_bias and vref_pgate",
-    "pgate_enable": "schematic of vref_pgate",
-    "bias_dc": "schematic of vref_bias",
-    "logic": "sequencer RTL (Verilator bench around the model, Icarus reset test)",
-    "flow": "sequencer placed and routed by the stock OpenROAD flow, OpenSTA",
-    "core": "extraction of vref_core, schematic of vref_ota",
-    "ota_open": "extraction of vref_ota, schematic of vref_bias",
+    "startup": "extracted core and OTA, RTL sequencer",
+    "tempco": "extracted core and OTA, RTL sequencer",
+    "line": "extracted core and OTA, RTL sequencer",
+    "powerup": "extracted core and OTA, RTL sequencer",
+    "dropout": "extracted core and OTA, synthesised sequencer",
+    "supply": "extracted core and OTA, routed sequencer",
+    "shutdown": "extracted core and OTA, routed sequencer",
+    "loopgain": "extracted core and OTA, schematic bias and hold stage",
+    "model": "model",
+    "biasstart": "schematic bias cell and power gating",
+    "pgate_enable": "schematic power gating",
+    "bias_dc": "schematic bias cell",
+    "logic": "RTL",
+    "flow": "routed sequencer",
+    "core": "extracted core, schematic OTA",
+    "ota_open": "extracted OTA, schematic bias cell",
 }
-MODEL_AGAINST = "model against the extraction of the macro, as in the startup bench"
+MODEL_AGAINST = "model against extracted core and OTA"
 
 
 class Missing(RuntimeError):
@@ -94,6 +94,11 @@ def condition(row):
     return f" ({', '.join(words)})" if words else ""
 
 
+def corners(row):
+    """The corners a row holds at: its own list, else tt for a mismatch row, else all three."""
+    return row.get("corners", ["tt"] if "samples" in row else list(CORNERS))
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -116,7 +121,7 @@ def table(configs, run):
                 if corner not in CORNERS:
                     raise Missing(f"{name}: row {row['name']} has a figure at an unknown corner {where!r}")
                 cells.setdefault(corner, []).append(value)
-            for corner in row.get("corners", CORNERS):
+            for corner in corners(row):
                 if corner not in cells:
                     raise Missing(f"{name}: row {row['name']} has no figure at {corner}")
             text = {}
@@ -132,7 +137,7 @@ def table(configs, run):
             if source is None:
                 raise Missing(f"{name}: no source is known for bench {bench}")
             label = row.get("about", row["name"])
-            if row.get("stretch"):
+            if row.get("stretch") and "stretch" not in label:
                 label += ", stretch goal"
             lines.append(
                 f"| {label}{condition(row)} | {limit(row)} | "

@@ -24,7 +24,7 @@ def write_run(rows, folder, skip=None, outside=None):
         for row in rows.configuration(config):
             if row["name"] == skip:
                 continue
-            for corner in row.get("corners", rows.CORNERS):
+            for corner in rows.corners(row):
                 value = inside(row)
                 if row["name"] == outside and corner == "slow":
                     value = row["max"] * 3
@@ -49,12 +49,12 @@ def test_every_row_lands_in_the_sheet(rows, tmp_path):
     # Start-up at most 20 us: the test writes 19.5 us at each corner, from the macro with the extracted core
     startup = next(line for line in table if line.startswith("| Start-up from EN to within 0.5% of final VREF |"))
     assert startup.split(" | ")[2:5] == ["19.5", "19.5", "19.5"]
-    assert "extraction of vref_core and vref_ota" in startup
+    assert startup.endswith("| extracted core and OTA, RTL sequencer |")
     # A row at typical alone leaves slow and fast empty
     supply = next(line for line in table if "Enabled supply current" in line)
     assert supply.split(" | ")[3:5] == ["", ""]
     model = next(line for line in table if line.startswith("| Real-number model against extracted VREF"))
-    assert "model against the extraction" in model
+    assert model.endswith("| model against extracted core and OTA |")
 
 
 def test_a_missed_stretch_row_is_marked(rows, tmp_path):

@@ -17,38 +17,46 @@ baobab-vref is a duty-cycled 620 mV reference macro for the always-on domain of 
 
 ## Results
 
-The figures come from the `.ci/run` of commit e216603 on a clean clone with an empty HOME, whose `signoff run signoff/vref.toml` simulated every whole-macro bench with `vref_core` and `vref_ota` taken from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics, which are not drawn. signoff therefore labels every row "met on the schematic". Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones.
+The figures come from the `.ci/run` of commit __CI_COMMIT__ on a clean clone with an empty HOME. Its `signoff run signoff/vref.toml` simulated every whole-macro bench with `vref_core` and `vref_ota` taken from their extracted layouts (Magic, capacitance only) and the other three analog blocks from their schematics, which are not drawn, so signoff labels each analog row "met on the schematic". Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones. The datasheet (`doc/datasheet.md`) gives every row with the source of each figure.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Start-up from EN to within 0.5 % | at most 20 us | 8.85 us | 13.42 us | 5.88 us | startup |
-| VREF | 614 to 626 mV at tt, 600 to 640 mV | 618.6 mV | 621.0 mV | 616.1 mV | startup |
-| Ripple on VREF, peak to peak | at most 2 mV | 0.92 mV | 0.94 mV | 1.21 mV | startup |
-| Temperature coefficient, box method, 0 to 85 C | at most 80 ppm/C | 0.95 ppm/C | 23.7 ppm/C | 3.2 ppm/C | tempco |
-| Sigma of VREF, 30 fixed-seed samples at tt | at most 6 mV | 4.06 mV | | | startup |
-| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 5.96 mV/V | 4.51 mV/V | 3.60 mV/V | line |
-| Enabled supply current after READY | at most 8 uA | 7.31 uA | | | supply |
-| Power-down current, CLK running | at most 100 nA | | | 13.7 nA | shutdown |
-| OTA phase margin, reset / amplify / hold | at least 55 deg | 81.3 / 78.0 / 101.7 deg | 85.8 / 82.2 / 104.9 deg | 76.2 / 73.1 / 96.9 deg | loopgain |
-| OTA phase margin with boost high, reset / amplify / hold | at least 55 deg | 61.4 / 57.9 / 115.2 deg | 68.4 / 64.9 / 119.8 deg | 56.6 / **53.2** / 105.8 deg | loopgain |
+| Start-up from EN to within 0.5 % | at most 20 us | 8.76 us | 13.32 us | 5.81 us | startup |
+| VREF | 614 to 626 mV at tt, 600 to 640 mV | 618.6 mV | 620.9 mV | 616.1 mV | startup |
+| Ripple on VREF, peak to peak | at most 2 mV | 0.93 mV | 0.93 mV | 1.22 mV | startup |
+| Temperature coefficient, box method, 0 to 85 C | at most 80 ppm/C | 0.87 ppm/C | 24.3 ppm/C | 3.2 ppm/C | tempco |
+| Sigma of VREF, 30 fixed-seed samples at tt | at most 6 mV | 4.07 mV | | | startup |
+| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 5.97 mV/V | 4.61 mV/V | 3.62 mV/V | line |
+| Enabled supply current after READY | at most 8 uA | 7.38 uA | | | supply |
+| Power-down current, CLK running | at most 100 nA | | | __IOFF__ | shutdown |
+| OTA phase margin, reset / amplify / hold | at least 55 deg | 88.3 / 84.9 / 103.2 deg | 92.1 / 88.9 / 106.4 deg | 84.1 / 80.4 / 98.6 deg | loopgain |
+| OTA phase margin with boost high, reset / amplify / hold | at least 55 deg | 68.7 / 65.3 / 119.0 deg | 75.1 / 72.4 / 123.2 deg | 64.1 / 60.3 / 109.0 deg | loopgain |
 | Bias cell start-up to 1 % | at most 5 us | 4.00 us | 3.80 us | 3.92 us | biasstart |
-| READY after VREF settles, VDD ramped with EN high | at least 0 us | 9.65 us | 2.01 us | 12.62 us | powerup |
-| READY after VREF settles, after a 5 us dropout of VDD | at least 0 us | 9.93 us | 5.95 us | 12.75 us | dropout |
-| VREF error when READY rises | -0.5 to 0.5 % | -0.04 % | -0.34 % | 0.05 % | startup |
+| Model against the extracted macro | at most 2 mV | __ME_TT__ | __ME_SLOW__ | __ME_FAST__ | model |
+| Sequencer bench and reset test, failures | 0 | 0 | | | logic |
+| Sequencer setup / hold slack, 5 % derate, slow / fast Liberty | at least 0 ns | 99.25 / 0.098 ns | | | flow |
+| Sequencer routing violations | 0 | 0 | | | flow |
+| READY after VREF settles, VDD ramped with EN high | at least 0 us | 9.74 us | 2.01 us | 12.69 us | powerup |
+| READY after VREF settles, after a 5 us dropout of VDD | at least 0 us | 9.97 us | 8.52 us | 12.80 us | dropout |
+| VREF error when READY rises | -0.5 to 0.5 % | -0.05 % | -0.34 % | 0.05 % | startup |
 | VDDA within 5 % of VDD after EN | at most 1 us | 0.39 us | 0.55 us | 0.32 us | pgate_enable |
 | Bias unit current | 150 to 400 nA | 247 nA | 198 nA | 346 nA | bias_dc |
-| Ripple at ss, 1.32 V and 85 C | at most 2 mV | | 1.00 mV | | startup |
-| Start-up at ff, 1.08 V and 0 C | at most 20 us | | | 8.58 us | startup |
+| Ripple at ss, 1.32 V and 85 C | at most 2 mV | | 1.02 mV | | startup |
+| Start-up at ff, 1.08 V and 0 C | at most 20 us | | | 8.53 us | startup |
+| Model's temperature coefficient, 0 to 85 C in 1 C steps | at most 80 ppm/C | __MT_TT__ | __MT_SLOW__ | __MT_FAST__ | model |
+| Model's VREF at tt | 614 to 626 mV | __MV_TT__ | | | model |
 
-The boosted amplify-phase margin misses its row at the fast corner and stands in `signoff/pending` with that figure. The stretch goals are 10 us of start-up, met at tt and fast and missed at slow (the third hold phase, finding LR9 of the design review), and 40 ppm/C, met at every corner. READY rises 18.5 us after EN at every corner.
+The logic and flow rows run once, with no analog corner, and are listed under tt. The stretch goals are 10 us of start-up, met at tt and fast and missed at slow (finding LR9 of the design review), and 40 ppm/C, met at every corner. READY rises 18.5 us after EN at every corner. The output noise, an estimate from `.noise` (`signoff sim signoff/vref.toml noise --corner tt,slow,fast`, a bench with no row), is 321, 297 and 369 uV rms at tt, slow and fast.
+
+Every planted fault is caught in the same run: `cb_old_count` (C_B left at its count before VREF was centred, caught by `vref_typical`), `q1_feed_on_q8` (a Q1 feed unit's drain on the Q8 node, caught by the model row `model_vref_typical`), `seq_binary_count` (the sequencer's terminal count compared in binary with its Gray counter, caught by the logic bench) and `mb2_gate_on_s1` (a switch gate of the core's layout tapped onto the wrong phase track, caught by LVS in `signoff/vref_core.toml`).
 
 The drawn blocks pass their own configurations (`signoff run signoff/vref_core.toml` and `signoff/vref_ota.toml`, in the same CI run): zero DRC errors in the kit's KLayout deck, an LVS match, and their own rows on the extracted netlist.
 
 | Block | Size | Wiring capacitance | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | vref_core | 200.6 um x 102.1 um | 1231 fF | OTA output after three cycles, 600 to 640 mV | 619.1 mV | 625.6 mV | 609.1 mV |
-| vref_ota | 126.3 um x 32.4 um | 196 fF | open-loop gain, at least 55 dB | 65.7 dB | 66.1 dB | 64.4 dB |
-| | | | open-loop gain with boost high, at least 55 dB | 61.3 dB | 61.6 dB | 60.8 dB |
+| vref_ota | 126.3 um x 32.4 um | 196 fF | open-loop gain, at least 55 dB | 65.9 dB | 66.2 dB | 64.6 dB |
+| | | | open-loop gain with boost high, at least 55 dB | 61.7 dB | 62.1 dB | 61.1 dB |
 
 The layouts are pictured in `doc/vref_core_layout.png` and `doc/vref_ota_layout.png` (`make doc/vref_core_layout.png doc/vref_ota_layout.png`), and described in their notes in `doc/notes/`.
 
@@ -58,7 +66,7 @@ The layouts are pictured in `doc/vref_core_layout.png` and `doc/vref_ota_layout.
 
 ### Schematic against extraction
 
-At tt the extracted core and OTA move the figures as below. The schematic figures come from `signoff sim signoff/vref.toml startup tempco line --corner tt --samples 0 --schematic` on commit e216603's design (run after it, with the power-gating deck's pin capacitance the only change), the extracted ones from the CI run.
+At tt the extracted core and OTA move the figures as below. The schematic figures come from `signoff sim signoff/vref.toml startup tempco line --corner tt --samples 0 --schematic` on commit e216603's design (run after it, with the power-gating deck's pin capacitance the only change), the extracted ones from the CI run of that commit. The OTA's mirror devices have since been shortened, which moved VREF at tt by 0.02 mV on the extraction.
 
 | Figure at tt | Schematic | Extracted | Shift |
 |---|---|---|---|
@@ -77,13 +85,29 @@ Each block's shortest bench was run once at slow process with 1.32 V and 85 C an
 | Block | Bench and figure | ss, 1.32 V, 85 C | ff, 1.08 V, 0 C |
 |---|---|---|---|
 | vref_core | core, `core.out_mv` (600 to 640 mV) | 620.0 mV | 617.4 mV |
-| vref_ota | ota_open, gain and boosted gain (at least 55 dB) | 63.4 / 61.0 dB | 66.5 / 60.5 dB |
+| vref_ota | ota_open, gain and boosted gain (at least 55 dB) | 63.6 / 61.4 dB | 66.5 / 60.9 dB |
 | vref_bias | biasstart, `bias_start_us` (at most 5 us) | 4.36 us | 3.37 us |
 | vref_bias | bias_dc, `unit_na` (150 to 400 nA) | 271 nA | 252 nA |
 | vref_pgate | pgate_enable, `en_to_vdda_us` (at most 1 us) | 0.38 us | 0.40 us |
-| vref_sh, whole macro | startup, ripple and start-up (from the CI run) | 1.00 mV, 9.00 us | 1.09 mV, 8.58 us |
+| vref_sh, whole macro | startup, ripple and start-up (from the CI run) | 1.02 mV, 8.94 us | 1.10 mV, 8.53 us |
 
-The temperature coefficient was run at the slow corner with 1.32 V and at the fast corner with 1.08 V (`signoff sim signoff/vref.toml tempco --corner slow --at vdd=1.32`) on the schematics of the core and OTA of this design, before the brown-out detector was added to the power gating (which takes no part once the macro runs). It gave 30.1 ppm/C and 5.8 ppm/C. The crossings of process against passives (slow devices with best-case passives and the reverse) have not been run, and stand in `signoff/pending`.
+The OTA figures are those of its current 1 um mirrors; the others were run before that change, which touches only the OTA. The temperature coefficient was run at the slow corner with 1.32 V and at the fast corner with 1.08 V (`signoff sim signoff/vref.toml tempco --corner slow --at vdd=1.32`) on the schematics of the core and OTA of an earlier design, before the brown-out detector was added to the power gating (which takes no part once the macro runs). It gave 30.1 ppm/C and 5.8 ppm/C.
+
+The crossings of process against passives were run on a scratch copy of `signoff/vref.toml` with two more corners: ss devices with best-case passives and bipolars at 1.08 V and 0 C, and ff devices with worst-case ones at 1.32 V and 85 C (`signoff sim COPY BENCH --corner slow_bcs,fast_wcs --samples 0`, on the current OTA). Every row held:
+
+| Bench and figure | ss, best-case passives | ff, worst-case passives |
+|---|---|---|
+| startup: start-up | 9.84 us | 8.76 us |
+| startup: VREF | 618.6 mV | 621.0 mV |
+| startup: ripple | at most 1.14 mV in both | |
+| loopgain: boosted amplify margin | 69.3 deg | 63.8 deg |
+| core (vref_core.toml): `core.out_mv` | 617.9 mV | 619.9 mV |
+| ota_open (vref_ota.toml): gain / boosted gain | 66.7 / 63.4 dB | 63.9 / 59.5 dB |
+| biasstart: `bias_start_us` | 3.33 us | 4.56 us |
+| bias_dc: `unit_na` | 258 nA | 264 nA |
+| pgate_enable: `en_to_vdda_us` | 0.53 us | 0.33 us |
+
+The first of those corners was also run at 1.32 V and 85 C (start-up 5.94 us, ripple 1.07 mV) and the second at 1.08 V and 0 C (start-up 9.0 us, VREF error at READY -0.32 %).
 
 ## Pins
 
@@ -95,6 +119,8 @@ The temperature coefficient was run at the slow corner with 1.32 V and at the fa
 | CLK | input | 1 MHz clock, may run while EN is low |
 | VREF | output | 620 mV, drives 2 pF and a comparator input |
 | READY | output | high once VREF is valid, low while off |
+
+The datasheet gives the operating range and what VREF and READY do when CLK stops or VDD drops.
 
 ## Getting started
 
@@ -108,6 +134,19 @@ Draw the core and the OTA into `build/gds/`, and picture them for the documents:
 
     make layout
     make doc/vref_core_layout.png doc/vref_ota_layout.png
+
+Place and route the sequencer with the kit's stock OpenROAD flow (the supply and shutdown benches simulate its routed netlist):
+
+    make flow
+
+Sweep the real-number model over temperature at each corner and over clock duty at tt, which rewrites `doc/model/` (about 12 CPU minutes):
+
+    make model-sweeps
+
+Draw the datasheet's curves from a finished sign-off run, and write its table of rows from the figures of that run:
+
+    make plots RUN=build/signoff/vref MODEL=doc/model
+    make datasheet-rows RUNS=build/signoff LABEL="the CI run of commit abc1234"
 
 Run the measurement tests:
 
@@ -135,9 +174,11 @@ One startup run at tt (31 us of the whole macro) takes about 100 CPU seconds wit
 | `cells/` | xschem schematics and symbols placed from those descriptions by `flow/sch_place.py` (generated, do not edit) |
 | `netlist/` | hand-written top level and the d_cosim view of the sequencer |
 | `rtl/` | the SystemVerilog sequencer |
-| `benches/` | one ngspice deck a bench, and the next-stage load |
-| `vrefmeas/` | measurement code that turns bench waveforms into figures |
+| `model/` | the real-number model of the core, OTA and hold stage, and its bench around the sequencer |
+| `benches/` | one ngspice deck a bench, the next-stage load, and the sequencer's Verilator bench and Icarus reset test |
+| `vrefmeas/` | measurement code that turns bench waveforms into figures, fits the model's parameters and runs the model bench |
 | `tests/` | pytest tests of the measurement code, with planted faults in `tests/faults/` |
 | `layout/` | the KLayout scripts that draw `vref_core` and `vref_ota` into `build/gds/`, and the script that pictures a layout |
+| `flow/` | the sequencer's build (`build_seq.sh`), its place and route by the stock OpenROAD flow (`pnr_seq.sh`, `pnr/`), and the logic bench's script |
 | `signoff/` | the sign-off configurations (the macro, and the two drawn blocks), the locked limits and the pending list |
-| `doc/` | the design review table, notes of each block with the design failures met, and pictures of the layouts |
+| `doc/` | the datasheet, the design review table, notes of each block with the design failures met, the model sweeps, and the curves and layout pictures |

@@ -4,7 +4,7 @@ Duty-cycled 620 mV switched-capacitor bandgap reference for an always-on domain,
 
 ## What it is
 
-baobab-vref gives a 620 mV reference voltage (VREF) and a flag (READY) that says when VREF may be used. It is meant for a processor that powers the reference down between housekeeping samples: it draws __IOFF__ nA when off (fast corner, 85 C) and settles within 0.5 % in at most __STARTUP_WORST__ us from EN.
+baobab-vref gives a 620 mV reference voltage (VREF) and a flag (READY) that says when VREF may be used. It is meant for a processor that powers the reference down between housekeeping samples: it draws 1.9 nA when off and at rest (fast corner, 85 C) and settles within 0.5 % in at most 13.3 us from EN.
 
 Two npn13G2 diode stacks give VBE (Q1, eight units fed by six bias units) and delta-VBE (Q8, 64 units fed by two bias units). A common-centroid array of cap_cmim units scales and sums them once per 4 us cycle of the 1 MHz clock,
 
@@ -38,20 +38,22 @@ The corners are tt (typical devices, 1.2 V, 27 C), slow (ss devices, worst-case 
 
 ## Timing
 
-- EN rises: the enable latch sets at the next falling CLK edge, the headers bring VDDA within 5 % of VDD in at most __ENABLE_RAILS__ us, and the bias cell starts within __BIAS_START__ us.
-- The first __BOOST_CYCLES__ cycles run with the OTA boosted. VREF is within 0.5 % of its final value __STARTUP_RANGE__ us after EN (tt, slow and fast).
-- READY rises __READY_US__ us after EN at every corner (a fixed count of cycles), when VREF is within __READY_ERROR__ % of its final value at worst.
+- EN rises: the enable latch sets at the next falling CLK edge, the headers bring VDDA within 5 % of VDD in at most 0.55 us, and the bias cell starts within 4.0 us.
+- The first three cycles (12 us) run with the OTA boosted. VREF is within 0.5 % of its final value 8.8 us, 13.3 us and 5.8 us after EN (tt, slow and fast).
+- READY rises 18.5 us after EN at every corner (a fixed count of cycles), when VREF is within 0.34 % of its final value at worst.
 - EN falls: the latch clears at once, the headers open and READY falls. VREF is no longer driven and decays from its held value.
 
 ## Conditions of use
 
 **Keep CLK running while EN is high.** The macro does not watch its clock. If CLK stops, the sequencer stops in whatever phase it was in, READY stays high, and VREF is held on the hold capacitor and the load (about 4 pF) against leakage alone. The model's leakage term, fitted over one 4 us cycle with the clock running, puts that drift at about 0.4 mV/ms at tt, 1.9 mV/ms at the fast corner and 0.02 mV/ms at the slow corner, so VREF would leave its 0.5 % band after about 8 ms at tt and 1.7 ms at the fast corner. This is an estimate: no run here stops the clock, and a clock stopped in the hold phase leaves VREF on the OTA, whose summing node then leaks instead. To stop the clock, clear EN first.
 
-**VDD drops.** READY follows VDD down and goes low. The dropout bench takes VDD to 0 V for 5 us with EN high, the enable latch set, the synchroniser released and ready_raw high, and ramps it back in 10 us. While VDD climbs back through its lower half, READY can follow VDD, because the logic cannot drive it low there: up to 0.65 V at the slow corner, 0.55 V at tt and 0.11 V at the fast corner in that bench. The brown-out detector then clears the latch, the macro starts again, and READY rises only after VREF is back within 0.5 %: __DROPOUT_MARGIN__ us after it at worst (slow). Qualify READY with VDD in its range.
+**VDD drops.** READY follows VDD down and goes low. The dropout bench takes VDD to 0 V for 5 us with EN high, the enable latch set, the synchroniser released and ready_raw high, and ramps it back in 10 us. While VDD climbs back through its lower half, READY can follow VDD, because the logic cannot drive it low there: up to 0.65 V at the slow corner, 0.55 V at tt and 0.11 V at the fast corner in that bench. The brown-out detector then clears the latch, the macro starts again, and READY rises only after VREF is back within 0.5 %: 8.5 us after it at worst (slow). Qualify READY with VDD in its range.
 
-**VDD ramps with EN high.** The powerup bench ramps VDD from 0 V in 10 us with EN tied to it. READY rises only after VREF is within 0.5 %, __POWERUP_MARGIN__ us after it at worst.
+**VDD comes up with EN low.** For the first 10 us to 20 us after VDD comes up, the power-on reset draws 70 nA to 310 nA, and a few microamperes for about 2 us when it releases (shutdown bench, 2 us averages; power-gating notes). After that the macro is at rest: 1.9 nA at the fast corner, 0.02 nA at tt, and below 12 nA at the slow corner, where the current is still falling at the end of the 30 us record.
 
-**Noise.** ngspice has no periodic noise analysis, so the output noise is an estimate from `.noise` in the hold phase with the sampled kT/C terms added (noise bench): __NOISE_TOTAL__ uV rms at tt, slow and fast over 10 Hz to 1 GHz. It leaves out the folding of the 250 kHz sampling and the OTA noise that the offset sampling removes, and it errs high by the hold switch's noise, counted twice. It is labelled an estimate wherever it is quoted.
+**VDD ramps with EN high.** The powerup bench ramps VDD from 0 V in 10 us with EN tied to it. READY rises only after VREF is within 0.5 %, 2.0 us after it at worst.
+
+**Noise.** ngspice has no periodic noise analysis, so the output noise is an estimate from `.noise` in the hold phase with the sampled kT/C terms added (noise bench): 321, 297 and 369 uV rms at tt, slow and fast over 10 Hz to 1 GHz. It leaves out the folding of the 250 kHz sampling and the OTA noise that the offset sampling removes, and it errs high by the hold switch's noise, counted twice. It is labelled an estimate wherever it is quoted.
 
 **Hot end.** The kit's npn13G2 model states a VBE range of 0.65 V to 0.96 V. Both diodes run below it: Q8 near 0.5 V at 27 C and 0.45 V at 85 C, and Q1 about 80 mV above Q8. Every figure at the hot end, and the temperature coefficient, therefore rests on the diode model's extrapolation below its stated range.
 
@@ -59,7 +61,46 @@ The corners are tt (typical devices, 1.2 V, 27 C), slow (ss devices, worst-case 
 
 Each row below is a row of `signoff/vref.toml` (the macro) or of the configurations of the two drawn blocks, with the worst figure at each corner where it applies. The source column says what each figure was simulated on. In every whole-macro bench the switched-capacitor core and the OTA are their extracted layouts (Magic, with capacitance to substrate and between nets), while the bias cell, the power gating and the hold stage are schematics with estimated wire loads, because they are not drawn. `signoff` therefore labels these rows "met on the schematic".
 
-<!-- ROWS_BEGIN: filled in by make datasheet-rows -->
+<!-- ROWS_BEGIN: generated by make datasheet-rows (doc/datasheet_rows.py) from the CI run of commit 61fbd85 -->
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Start-up from EN to within 0.5% of final VREF | at most 20 us | 8.762 | 13.32 | 5.815 | extracted core and OTA, RTL sequencer |
+| Box-method temperature coefficient, 0 to 85 C, five temperatures | at most 80 ppm/C | 0.8734 | 24.35 | 3.192 | extracted core and OTA, RTL sequencer |
+| Sigma of VREF, fixed-seed mismatch, 27 C (30 mismatch samples, sigma) | at most 6 mV | 4.068 |  |  | extracted core and OTA, RTL sequencer |
+| Clock ripple on VREF, peak to peak | at most 2 mV | 0.9261 | 0.9345 | 1.219 | extracted core and OTA, RTL sequencer |
+| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 5.972 | 4.613 | 3.622 | extracted core and OTA, RTL sequencer |
+| Enabled supply current after READY, sequencer and clock drivers included | at most 8 uA | 7.381 |  |  | extracted core and OTA, routed sequencer |
+| Power-down current of the whole macro, logic included | at most 100 nA |  |  | 13.66 | extracted core and OTA, routed sequencer |
+| Start-up, stretch goal | at most 10 us | 8.762 | 13.32 (missed) | 5.815 | extracted core and OTA, RTL sequencer |
+| Temperature coefficient, stretch goal | at most 40 ppm/C | 0.8734 | 24.35 | 3.192 | extracted core and OTA, RTL sequencer |
+| Settled VREF at typical | 614 to 626 mV | 618.6 |  |  | extracted core and OTA, RTL sequencer |
+| Settled VREF at every corner | 600 to 640 mV | 618.6 | 620.9 | 616.1 | extracted core and OTA, RTL sequencer |
+| OTA phase margin in the reset phase, with its switched load | at least 55 deg | 88.32 | 92.15 | 84.09 | extracted core and OTA, schematic bias and hold stage |
+| OTA phase margin in the amplify phase, with its switched load | at least 55 deg | 84.92 | 88.92 | 80.42 | extracted core and OTA, schematic bias and hold stage |
+| OTA phase margin in the hold phase, with its switched load | at least 55 deg | 103.2 | 106.4 | 98.56 | extracted core and OTA, schematic bias and hold stage |
+| PTAT bias cell start-up to 1% of its final current | at most 5 us | 3.998 | 3.797 | 3.917 | schematic bias cell and power gating |
+| Real-number model against extracted VREF | at most 2 mV | 0.5628 | 0.1058 | 0.138 | model against extracted core and OTA |
+| Sequencer self-checking bench and reset test, failures | at most 0 | 0 |  |  | RTL |
+| Sequencer setup slack at the slow corner, 5% derate | at least 0 ns | 99.25 |  |  | routed sequencer |
+| Sequencer hold slack at the fast corner, 5% derate | at least 0 ns | 0.0981 |  |  | routed sequencer |
+| Sequencer routing violations | at most 0 | 0 |  |  | routed sequencer |
+| READY rises only after VREF is within 0.5%, after VDD drops to 0 V for 5 us with EN high | at least 0 us | 9.973 | 8.518 | 12.8 | extracted core and OTA, synthesised sequencer |
+| READY rises only after VREF is within 0.5%, with VDD ramped in 10 us and EN high | at least 0 us | 9.741 | 2.006 | 12.69 | extracted core and OTA, RTL sequencer |
+| OTA phase margin in the reset phase with boost high, with its switched load | at least 55 deg | 68.66 | 75.13 | 64.07 | extracted core and OTA, schematic bias and hold stage |
+| OTA phase margin in the amplify phase with boost high, with its switched load | at least 55 deg | 65.28 | 72.44 | 60.34 | extracted core and OTA, schematic bias and hold stage |
+| OTA phase margin in the hold phase with boost high, with its switched load | at least 55 deg | 119 | 123.2 | 109 | extracted core and OTA, schematic bias and hold stage |
+| VDDA within 5% of VDD within one clock period of EN | at most 1 us | 0.3854 | 0.5463 | 0.322 | schematic power gating |
+| Bias unit current under its cascode, drain at 0.6 V, 0.6 to 1.6 times its 250 nA design value | 150 to 400 nA | 246.7 | 198.3 | 345.9 | schematic bias cell |
+| VREF error against its final value when READY rises | -0.5 to 0.5 % | -0.04625 | -0.3401 | 0.04579 | extracted core and OTA, RTL sequencer |
+| Clock ripple on VREF at slow process, top of the supply and temperature ranges (1.32 V, 85 C) | at most 2 mV |  | 1.019 |  | extracted core and OTA, RTL sequencer |
+| Start-up at fast process, bottom of the supply and temperature ranges (1.08 V, 0 C) | at most 20 us |  |  | 8.531 | extracted core and OTA, RTL sequencer |
+| Box-method temperature coefficient of the model's VREF, 0 to 85 C in 1 C steps, parameters from the corner's block runs | at most 80 ppm/C | 48.94 | 18.75 | 8.452 | model |
+| Settled VREF of the model at typical, parameters from the typical block runs | 614 to 626 mV | 619.2 |  |  | model |
+| OTA output at the end of the third amplify phase, core with ideal bias currents | 600 to 640 mV | 619.1 | 625.6 | 609.1 | extracted core, schematic OTA |
+| Open-loop DC gain into 4 pF of cap_cmim, biased by the bias cell, boost low | at least 55 dB | 65.86 | 66.16 | 64.59 | extracted OTA, schematic bias cell |
+| Open-loop DC gain with boost high | at least 55 dB | 61.69 | 62.06 | 61.11 | extracted OTA, schematic bias cell |
+
 <!-- ROWS_END -->
 
 The stretch goals are 10 us of start-up and 40 ppm/C; a stretch row gates nothing.
@@ -93,4 +134,10 @@ The core's cap_cmim array holds C_F, C_A and C_B in common centroid inside a rin
 
 ## Known limits
 
-__KNOWN_LIMITS__
+- The stretch goal of 10 us of start-up is missed at the slow corner (13.3 us). There VREF enters its band only in the third hold phase, because the bias cell and the diodes are still settling in the first cycle (design review, LR9). The binding 20 us is met with 6.7 us to spare.
+- There is no trim. The sigma of VREF over 30 fixed-seed mismatch samples at tt is 4.07 mV, so three sigma is about 12 mV (2 %).
+- Line regulation is 6.0 mV/V at tt on the extracted core and OTA against 0.4 mV/V on their schematics. Its cause in the layout has not been found; the row's 10 mV/V is met at every corner.
+- The bias cell, the power gating, the hold stage and the sequencer are not drawn. Their figures come from their schematics with estimated wire loads (the sequencer from its routed netlist in the supply and shutdown benches), and the macro's area is not given.
+- The clock is not watched (conditions of use above), and READY does not watch VDD below about 0.65 V while it returns.
+- The output noise is an estimate, and the figures at the hot end rest on the diode model's extrapolation (conditions of use above).
+__MODEL_LIMIT__

@@ -33,13 +33,18 @@ module vref_model #(
   parameter real C_N = 0.10e-12,
   parameter real C_FO = 0.0,
 
+  // grounded capacitance of the diode nodes besides C_F, C_A and C_B:
+  // decoupling cap_cmim, the npn units and the wiring
+  parameter real C_D1 = 5.0e-12,
+  parameter real C_D8 = 1.8e-12,
+
   // OTA
   parameter real GAIN = 1900.0,
   parameter real GAIN_BOOST = 1150.0,
   parameter real TAU_RESET_NS = 20.0,
   parameter real TAU_RESET_BOOST_NS = 20.0,
-  parameter real TAU_AMPLIFY_NS = 150.0,
-  parameter real TAU_AMPLIFY_BOOST_NS = 80.0,
+  parameter real TAU_AMPLIFY_NS = 85.0,
+  parameter real TAU_AMPLIFY_BOOST_NS = 60.0,
   parameter real TAU_HOLD_NS = 200.0,
   parameter real TAU_HOLD_BOOST_NS = 100.0,
 
@@ -67,7 +72,7 @@ module vref_model #(
   localparam real VT = KQ * T_K;
   localparam real C_TOT = C_F + C_A + C_B + C_N + C_FO;
 
-  real bias, vbe1, vbe8, vrep, out, target, gain, tau_output, tau_hold;
+  real bias, i1, i8, vbe1, vbe8, vrep, out, target, gain, tau_output, tau_hold;
   real vbe1_reset, vn_reset;
   real phase_ns, last_phase_ns;
 
@@ -78,6 +83,22 @@ module vref_model #(
                  * $exp((T_K / T_NOM - 1.0) * EG / (N_EMISSION * VT));
     if (current <= 0.0) return 0.0;
     return N_EMISSION * VT * $ln(current / saturation + 1.0);
+  endfunction
+
+  // One step of a diode node fed by a current source into its capacitance:
+  // C dv/dt = I_feed (1 - exp((v - v_law) / (N VT))), v_law the diode law at I_feed.
+  // Solved exactly over the step: exp(-(v - v_law) / (N VT)) - 1 decays with
+  // tau = C N VT / I_feed, so a dip recovers at I_feed / C and a small error
+  // with the diode's small-signal time constant.
+  function automatic real diode_node(input real v, input real current, input real units, input real farads);
+    real law, nvt, tau_s, y;
+    if (current <= 0.0) return v;
+    law = diode(current, units);
+    nvt = N_EMISSION * VT;
+    tau_s = farads * nvt / current;
+    y = $exp(-(v - law) / nvt);
+    y = 1.0 + (y - 1.0) * $exp(-STEP_NS * 1e-9 / tau_s);
+    return law - nvt * $ln(y);
   endfunction
 
   initial begin
@@ -92,11 +113,22 @@ module vref_model #(
     last_phase_ns = CLOCK_PERIOD_NS;
   end
 
-  // Sample the reset phase as the reset switch opens
+  // Reset to amplify: sample VBE1 and N, then share charge on the diode nodes.
+  // N stays at the virtual ground across the edge. C_A lands on VBE1 from
+  // ground, C_B leaves VBE1 and lands on VBE8 still holding VBE1.
   always @(negedge ph1) begin
     vbe1_reset = vbe1;
     vn_reset = out;
+    if (on) begin
+      vbe8 = (C_D8 * vbe8 + C_B * vbe1) / (C_D8 + C_B);
+      vbe1 = C_D1 * vbe1 / (C_D1 + C_A);
+    end
   end
+
+  // Amplify to reset: C_A leaves VBE1, C_F lands on it from the output and
+  // C_B from VBE8
+  always @(posedge ph1)
+    if (on) vbe1 = (C_D1 * vbe1 + C_F * out + C_B * vbe8) / (C_D1 + C_F + C_B);
 
   // Release the hold switch's channel charge onto VREF
   always @(negedge ph3) if (on) vref = vref + Q_HOLD / C_HOLD;
@@ -107,8 +139,21 @@ module vref_model #(
       bias = bias + (BIAS_UNIT * $pow(T_K / T_NOM, BIAS_EXPONENT) - bias) * (1.0 - $exp(-STEP_NS / BIAS_TAU_NS));
     else
       bias = 0.0;
-    vbe1 = diode(Q1_FEED * bias, Q1_UNITS);
-    vbe8 = diode(Q8_FEED * (1.0 + Q8_FEED_TC * (T_K - T_NOM)) * bias, Q8_UNITS);
+    // The diode nodes recover from the charge of the phase edges with the
+    // switched capacitors that sit on them in this phase; the replica is
+    // taken at its diode law
+    i1 = Q1_FEED * bias;
+    i8 = Q8_FEED * (1.0 + Q8_FEED_TC * (T_K - T_NOM)) * bias;
+    if (!on) begin
+      vbe1 = 0.0;
+      vbe8 = 0.0;
+    end else if (ph2) begin
+      vbe1 = diode_node(vbe1, i1, Q1_UNITS, C_D1 + C_A);
+      vbe8 = diode_node(vbe8, i8, Q8_UNITS, C_D8 + C_B);
+    end else begin
+      vbe1 = diode_node(vbe1, i1, Q1_UNITS, C_D1 + C_F + C_B);
+      vbe8 = diode_node(vbe8, i8, Q8_UNITS, C_D8);
+    end
     vrep = diode((REPLICA_FEED + (boost ? BOOST_FEED : 0.0)) * bias, 1.0);
 
     gain = boost ? GAIN_BOOST : GAIN;
@@ -132,7 +177,9 @@ module vref_model #(
     else
       target = out;
 
-    // Settle the output and the hold capacitor
+    // Settle the output and the hold capacitor: in amplify the output follows
+    // the charge equation's target, which moves with VBE1 and VBE8, with the
+    // OTA's own closed-loop time constant
     out = out + (target - out) * (1.0 - $exp(-STEP_NS / tau_output));
     if (on && ph3)
       vref = vref + (out - vref) * (1.0 - $exp(-STEP_NS / tau_hold));

@@ -122,6 +122,64 @@ def test_an_ota_offset_is_not_taken_for_injected_charge():
     assert fit.reset_charge(CORE, gain, reset, amplify) == pytest.approx(0.0, abs=1e-9)
 
 
+def test_amplify_target_follows_arrays_as_single_points():
+    gain = 1900.0
+    reset = {"vbe1": 0.621, "vrep": 0.6286, "out": 0.6286 * gain / (1 + gain) + 1e-3}
+    vbe8 = np.array([0.5469, 0.5379, 0.5369])
+    target = fit.amplify_target(CORE, gain, reset, np.full(3, 0.621), vbe8, np.full(3, 0.6286), 1e-3)
+    for index in range(3):
+        one = fit.amplify_target(CORE, gain, reset, 0.621, vbe8[index], 0.6286, 1e-3)
+        assert target[index] == pytest.approx(one, abs=1e-12)
+    # VBE8 high by 10 mV takes C_B / C_F of it off the output
+    assert target[2] - target[0] == pytest.approx(0.01 * 48 / (16 + sum(CORE.values()) / gain), rel=1e-9)
+
+
+def test_node_capacitance_from_a_diode_tail():
+    thermal = 1.02 * fit.BOLTZMANN_Q * (27 + fit.ZERO_C)
+    tau = 4e-12 * thermal / 0.5e-6
+    assert fit.node_capacitance(tau, 0.5e-6, 27, 1.02, 1.5e-12) == pytest.approx(2.5e-12, rel=1e-9)
+
+
+def test_a_tail_too_fast_for_its_switched_capacitors_fails():
+    thermal = fit.BOLTZMANN_Q * (27 + fit.ZERO_C)
+    with pytest.raises(MeasureError):
+        fit.node_capacitance(1e-12 * thermal / 0.5e-6, 0.5e-6, 27, 1.0, 1.5e-12)
+    with pytest.raises(MeasureError):
+        fit.node_capacitance(-1e-7, 0.5e-6, 27, 1.0)
+
+
+def lagged(time, target, tau, start):
+    """A first-order lag of target, exact for a target that is constant between samples."""
+    out = np.empty_like(target)
+    out[0] = start
+    for index in range(1, len(time)):
+        decay = np.exp(-(time[index] - time[index - 1]) / tau)
+        out[index] = target[index - 1] + (out[index - 1] - target[index - 1]) * decay
+    return out
+
+
+def test_lag_behind_a_moving_target_gives_its_time_constant():
+    time = np.arange(0, 1.2e-6, 1e-9)
+    target = 0.619 - 0.012 * np.exp(-time / 200e-9)
+    out = lagged(time, target, 85e-9, 0.600)
+    tau, rms = fit.lag_time_constant(time, out, target, 0.1e-6, 1.0e-6)
+    assert tau == pytest.approx(85e-9, rel=0.01)
+    assert rms < 1e-6
+
+
+def test_a_lag_fit_without_lag_or_samples_fails():
+    time = np.arange(0, 1.2e-6, 1e-9)
+    target = 0.619 - 0.012 * np.exp(-time / 200e-9)
+    with pytest.raises(MeasureError):
+        fit.lag_time_constant(time, target, target, 0.1e-6, 1.0e-6)
+    garbled = lagged(time, target, 85e-9, 0.600)
+    garbled[500] = np.nan
+    with pytest.raises(MeasureError):
+        fit.lag_time_constant(time, garbled, target, 0.1e-6, 1.0e-6)
+    with pytest.raises(MeasureError):
+        fit.lag_time_constant(time, target, target, 0.1e-6, 2.0e-6)
+
+
 def test_gain_is_interpolated_in_decibels():
     assert fit.interpolate_gain([0, 85], [1000, 100000], 42.5) == pytest.approx(10000, rel=1e-9)
 

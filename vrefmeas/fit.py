@@ -4,7 +4,7 @@ import re
 from collections import defaultdict
 
 import numpy as np
-from scipy.optimize import curve_fit, least_squares
+from scipy.optimize import curve_fit, least_squares, minimize_scalar
 
 from .waveform import MeasureError
 
@@ -206,11 +206,70 @@ def reset_charge(c, gain, reset, amplify):
 
 
 def amplify_output(c, gain, vbe1_reset, vn_reset, vbe1, vbe8, vrep, charge):
-    """The model's amplify target for the given node voltages and reset charge, as in vref_model.sv."""
+    """The model's amplify target for the given node voltages and reset charge, as in vref_model.sv.
+
+    vbe1, vbe8 and vrep may be arrays, for a target that follows a run's node voltages in time.
+    """
     total = c["C_F"] + c["C_A"] + c["C_B"] + c["C_N"] + c["C_FO"]
-    numerator = ((c["C_F"] + c["C_B"]) * vbe1_reset - c["C_A"] * vbe1 - c["C_B"] * vbe8
-                 + total * vrep - (total - c["C_FO"]) * vn_reset - charge)
-    return float(numerator / (c["C_F"] + c["C_FO"] + total / gain))
+    numerator = ((c["C_F"] + c["C_B"]) * vbe1_reset - c["C_A"] * np.asarray(vbe1) - c["C_B"] * np.asarray(vbe8)
+                 + total * np.asarray(vrep) - (total - c["C_FO"]) * vn_reset - charge)
+    target = numerator / (c["C_F"] + c["C_FO"] + total / gain)
+    return float(target) if np.ndim(target) == 0 else target
+
+
+def amplify_target(c, gain, reset, vbe1, vbe8, vrep, charge):
+    """The amplify target from a core run's node voltages, with the OTA's offset as reset_charge takes it.
+
+    reset maps vbe1, vrep and out at the end of reset to volts.
+    """
+    offset = reset["out"] - reset["vrep"] * gain / (1 + gain)
+    return amplify_output(c, gain, reset["vbe1"], reset["out"], vbe1, vbe8, np.asarray(vrep) + offset, charge)
+
+
+def node_capacitance(tau, current, celsius, emission, switched=0.0):
+    """Grounded capacitance of a diode node from its small-signal recovery time constant.
+
+    A node fed with current I into a diode recovers with tau = C N VT / I, so C = tau I / (N VT);
+    switched is the part of C that the switched capacitors on the node in that phase make up.
+    """
+    thermal = emission * BOLTZMANN_Q * (celsius + ZERO_C)
+    if not (tau > 0 and current > 0 and thermal > 0):
+        raise MeasureError(f"no node capacitance from tau {tau:g} s and {current:g} A")
+    farads = tau * current / thermal - switched
+    if not farads > 0:
+        raise MeasureError(f"a diode node's own capacitance came out at {farads:g} F: tau {tau:g} s is shorter "
+                           f"than its {switched:g} F of switched capacitors allow")
+    return float(farads)
+
+
+def lag_time_constant(time, values, target, start, stop, step=1e-9):
+    """Time constant of a first-order lag of values behind target over [start, stop], and the rms residual.
+
+    Both waveforms are resampled on a uniform grid; the lag starts from values at start and follows
+    target with exp(-step / tau) per step, as the model's output does.
+    """
+    grid = np.arange(start, stop, step)
+    time, values, target = (np.asarray(x, float) for x in (time, values, target))
+    if grid.size < 20 or time.size < 10 or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the waveforms do not cover {start:g} to {stop:g} s")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(target))):
+        raise MeasureError("a lag fit on a waveform that is not finite")
+    measured, driving = np.interp(grid, time, values), np.interp(grid, time, target)
+
+    def lagged(tau):
+        decay = np.exp(-step / tau)
+        follow = np.empty_like(driving)
+        follow[0] = measured[0]
+        for index in range(1, driving.size):
+            follow[index] = driving[index - 1] + (follow[index - 1] - driving[index - 1]) * decay
+        return follow
+
+    rms = lambda log_tau: float(np.sqrt(np.mean((lagged(np.exp(log_tau)) - measured) ** 2)))
+    low, high = np.log(step), np.log(stop - start)
+    result = minimize_scalar(rms, bounds=(low, high), method="bounded", options={"xatol": 1e-3})
+    if not result.success or result.x < low + 0.05 or result.x > high - 0.05:
+        raise MeasureError(f"no lag fit from {start:g} to {stop:g} s: time constant {np.exp(result.x):g} s at a bound")
+    return float(np.exp(result.x)), float(result.fun)
 
 
 def step_at(time, values, edge, before, after):

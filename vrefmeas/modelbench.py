@@ -297,15 +297,7 @@ def parameters(corner):
     at = np.interp(corner.temp, celsius, wave["vbe1"])
     guess = (1 - c["C_A"] / c["C_F"]) * at + c["C_B"] / c["C_F"] * np.interp(corner.temp, celsius, wave["vbe1"] - wave["vbe8"])
     (time, idle_run), (time_boost, boost_run) = core(corner, guess - 0.05)
-    # Fit the amplify step from 100 ns on: past the first spike, the diode nodes' recovery from C_A and
-    # C_B landing on them sets it, not the OTA
-    taus = {}
-    for label, time_run, run in (("", time, idle_run), ("_BOOST", time_boost, boost_run)):
-        taus["TAU_RESET" + label + "_NS"] = fit.first_order(time_run, run["out"], 4.01e-6, 4.6e-6)[0] * 1e9
-        taus["TAU_AMPLIFY" + label + "_NS"] = fit.first_order(time_run, run["out"], 1.1e-6, 2.0e-6)[0] * 1e9
-        taus["TAU_HOLD" + label + "_NS"] = fit.first_order(time_run, run["vref"], 2.02e-6, 3.5e-6)[0] * 1e9
-
-    # Second cycle: reset ends at 5 us, the hold opens at 7.5 us
+    # Second cycle: reset ends at 5 us, the hold closes at 6 us and opens at 7.5 us
     def sample(run, at_time, scale=time):
         return {key: float(np.interp(at_time, scale, values)) for key, values in run.items()}
     reset, amplify = sample(idle_run, 5.0e-6 - 10e-9), sample(idle_run, 7.5e-6 - 10e-9)
@@ -313,18 +305,45 @@ def parameters(corner):
     reset_b, amplify_b = sample(boost_run, 5.0e-6 - 10e-9, time_boost), sample(boost_run, 7.5e-6 - 10e-9, time_boost)
     q_reset_boost = fit.reset_charge(c, gain_boost, reset_b, amplify_b)
 
+    # Diode nodes: their small-signal tails give their own capacitance, C = tau I_feed / (N VT) less the
+    # switched capacitors on them. VBE8 from its amplify tail, 300 ns past the edge, where C_B sits on it;
+    # VBE1 from its reset tail, where C_F and C_B sit on it, the tail that sets the VBE1 that reset samples
+    kelvin_ratio = (corner.temp + fit.ZERO_C) / fit.T_NOM
+    unit = bias["BIAS_UNIT"] * kelvin_ratio ** bias["BIAS_EXPONENT"]
+    q8_current = feeds["Q8_FEED"] * (1 + law["Q8_FEED_TC"] * (corner.temp + fit.ZERO_C - fit.T_NOM)) * unit
+    tau_d8 = fit.first_order(time, idle_run["vbe8"], 5.3e-6, 5.95e-6)[0]
+    tau_d1 = fit.first_order(time, idle_run["vbe1"], 4.3e-6, 4.98e-6)[0]
+    nodes = {"C_D1": fit.node_capacitance(tau_d1, feeds["Q1_FEED"] * unit, corner.temp, law["N_EMISSION"], c["C_F"] + c["C_B"]),
+             "C_D8": fit.node_capacitance(tau_d8, q8_current, corner.temp, law["N_EMISSION"], c["C_B"])}
+    log(f"VBE1 reset tail {tau_d1 * 1e9:.0f} ns, C_D1 {nodes['C_D1'] * 1e12:.2f} pF; "
+        f"VBE8 amplify tail {tau_d8 * 1e9:.0f} ns, C_D8 {nodes['C_D8'] * 1e12:.2f} pF")
+
+    # The output in reset and the hold as first-order steps. In amplify the output lags the charge
+    # equation's target, taken from the run's own VBE1, VBE8 and replica, from 200 ns past the edge
+    # (past the kick of the phase change) until the hold closes
+    taus, lag_rms = {}, {}
+    for label, time_run, run, g, at_reset, charge in (("", time, idle_run, gain, reset, q_reset),
+                                                      ("_BOOST", time_boost, boost_run, gain_boost, reset_b, q_reset_boost)):
+        taus["TAU_RESET" + label + "_NS"] = fit.first_order(time_run, run["out"], 4.01e-6, 4.6e-6)[0] * 1e9
+        target = fit.amplify_target(c, g, at_reset, run["vbe1"], run["vbe8"], run["vrep"], charge)
+        tau_lag, lag_rms[label] = fit.lag_time_constant(time_run, run["out"], target, 5.2e-6, 5.99e-6)
+        taus["TAU_AMPLIFY" + label + "_NS"] = tau_lag * 1e9
+        taus["TAU_HOLD" + label + "_NS"] = fit.first_order(time_run, run["vref"], 2.02e-6, 3.5e-6)[0] * 1e9
+    log(f"OTA lag in amplify {taus['TAU_AMPLIFY_NS']:.0f} ns within {lag_rms[''] * 1e3:.2f} mV rms, "
+        f"boosted {taus['TAU_AMPLIFY_BOOST_NS']:.0f} ns within {lag_rms['_BOOST'] * 1e3:.2f} mV rms")
+
     # Hold injection and droop of the first cycle, hold open from 3.5 us to 6 us
     hold_step = fit.step_at(time, idle_run["vref"], 3.5e-6, 5e-9, 60e-9)
     droop = fit.step_at(time, idle_run["vref"], 4.75e-6, 1.15e-6, 1.15e-6) / 2.3e-6
     kick_rise, kick_fall = kick(corner, amplify["out"])
 
     values = {"TEMP_C": corner.temp, **law, **feeds, **bias,
-              **c, "GAIN": gain, "GAIN_BOOST": gain_boost, **taus, "Q_RESET": q_reset, "C_HOLD": c_hold,
+              **c, **nodes, "GAIN": gain, "GAIN_BOOST": gain_boost, **taus, "Q_RESET": q_reset, "C_HOLD": c_hold,
               "Q_HOLD": hold_step * c_hold, "I_LEAK": -droop * c_hold,
               "Q_KICK_RISE": kick_rise * c_hold, "Q_KICK_FALL": kick_fall * c_hold}
     extra = {"gain_celsius": gain_celsius, "gain_idle": idle, "gain_boost": boosted,
              "q_reset_boost": q_reset_boost, "diode_fit_mv": diode_error * 1e3, "bias_fit_pct": bias_error * 100,
-             "core_out_mv": amplify["out"] * 1e3}
+             "core_out_mv": amplify["out"] * 1e3, "ota_lag_mv": lag_rms[""] * 1e3}
     return values, extra
 
 
@@ -443,6 +462,7 @@ def main(argv=None):
         "gain_db": 20 * math.log10(values["GAIN"]),
         "gain_boost_db": 20 * math.log10(values["GAIN_BOOST"]),
         "diode_fit_mv": extra["diode_fit_mv"],
+        "ota_lag_fit_mv": extra["ota_lag_mv"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -17,9 +17,12 @@ from .waveform import MeasureError, read
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 GAIN_TEMPERATURES = (0.0, 42.5, 85.0)
+CHARGE_TEMPERATURES = (0.0, 42.5, 85.0)
 FINE_TEMPERATURES = tuple(float(t) for t in range(0, 86))
 DUTIES = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
 HOLD_SIZE = (36e-6, 36e-6)
+# The core run's last cycle starts here: reset to 13 us, amplify to 16 us, hold closed from 14 to 15.5 us
+LAST = 12e-6
 CYCLE = post.CYCLE
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix", re.I | re.M)
 
@@ -178,30 +181,56 @@ def next_stage():
     return (ROOT / "benches/next_stage.spice").read_text()
 
 
-def core(corner, start_volts):
-    """Bias, core, OTA and hold stage with the next stage's load, two cycles each with boost low and high."""
-    body = f"""vvdda VDDA 0 {{vdd}}
+CORE_CIRCUIT = """vvdda VDDA 0 {{vdd}}
 vboost boost_src 0 0
 rboost boost_src boost 1k
 xbias VDDA 0 vbp vbn vbc vref_bias
 xcore VDDA 0 vbp boost ph1 ph2 inp inn out vref_core
 xota VDDA 0 vbn vbp vbc boost inp inn out vref_ota
-xsh VDDA 0 ph3 out vref vref_sh
+xsh VDDA 0 ph3 out vref vref_sh"""
+CORE_NODES = "v(out) v(vref) v(inp) v(xcore.d1) v(xcore.d8)"
+CORE_NAMES = ["out", "vref", "vrep", "vbe1", "vbe8"]
+
+
+def core(corner, start_volts):
+    """Bias, core, OTA and hold stage with the next stage's load, four cycles each with boost low and high."""
+    body = f"""{CORE_CIRCUIT.format()}
 {PHASES}
 {LOAD.format(cclk="0")}
 {next_stage()}
 .ic v(vref)={start_volts:.4f}
 .control
-save v(out) v(vref) v(inp) v(xcore.d1) v(xcore.d8)
-tran 5n 8u
-wrdata core_idle.txt v(out) v(vref) v(inp) v(xcore.d1) v(xcore.d8)
+save {CORE_NODES}
+tran 5n 16u
+wrdata core_idle.txt {CORE_NODES}
 alter vboost dc = {corner.vdd:g}
-tran 5n 8u
-wrdata core_boost.txt v(out) v(vref) v(inp) v(xcore.d1) v(xcore.d8)
+tran 5n 16u
+wrdata core_boost.txt {CORE_NODES}
 .endc"""
     ngspice(corner, "core", body)
-    names = ["out", "vref", "vrep", "vbe1", "vbe8"]
-    return read(corner.folder / "core_idle.txt", names), read(corner.folder / "core_boost.txt", names)
+    return read(corner.folder / "core_idle.txt", CORE_NAMES), read(corner.folder / "core_boost.txt", CORE_NAMES)
+
+
+def core_temperatures(corner, start_volts, temperatures):
+    """The same core run with boost low at other temperatures, the hold starting near its settled level."""
+    temperatures = [t for t in temperatures if abs(t - corner.temp) > 1.0]
+    if not temperatures:
+        return {}
+    body = f"""{CORE_CIRCUIT.format()}
+{PHASES}
+{LOAD.format(cclk="0")}
+{next_stage()}
+.ic v(vref)={start_volts:.4f}
+.control
+save {CORE_NODES}
+foreach celsius {" ".join(f"{t:g}" for t in temperatures)}
+  option temp=$celsius
+  tran 5n 16u
+  wrdata core_{{$celsius}}.txt {CORE_NODES}
+end
+.endc"""
+    ngspice(corner, "core_temperatures", body)
+    return {t: read(corner.folder / f"core_{t:g}.txt", CORE_NAMES) for t in temperatures}
 
 
 def kick(corner, volts):
@@ -297,22 +326,32 @@ def parameters(corner):
     at = np.interp(corner.temp, celsius, wave["vbe1"])
     guess = (1 - c["C_A"] / c["C_F"]) * at + c["C_B"] / c["C_F"] * np.interp(corner.temp, celsius, wave["vbe1"] - wave["vbe8"])
     (time, idle_run), (time_boost, boost_run) = core(corner, guess - 0.05)
-    # Second cycle: reset ends at 5 us, the hold closes at 6 us and opens at 7.5 us
+    # The charge on N from the last cycle, whose hold starts within a fraction of a millivolt of the output
     def sample(run, at_time, scale=time):
         return {key: float(np.interp(at_time, scale, values)) for key, values in run.items()}
-    reset, amplify = sample(idle_run, 5.0e-6 - 10e-9), sample(idle_run, 7.5e-6 - 10e-9)
+    reset, amplify = sample(idle_run, LAST + 1.0e-6 - 10e-9), sample(idle_run, LAST + 3.5e-6 - 10e-9)
     q_reset = fit.reset_charge(c, gain, reset, amplify)
-    reset_b, amplify_b = sample(boost_run, 5.0e-6 - 10e-9, time_boost), sample(boost_run, 7.5e-6 - 10e-9, time_boost)
+    reset_b, amplify_b = sample(boost_run, LAST + 1.0e-6 - 10e-9, time_boost), sample(boost_run, LAST + 3.5e-6 - 10e-9, time_boost)
     q_reset_boost = fit.reset_charge(c, gain_boost, reset_b, amplify_b)
 
+    # The same solve on the core run at other temperatures, hold started at the expected VREF, so that
+    # the fine sweep moves Q_RESET with temperature as it moves the gain
+    charges = {corner.temp: q_reset}
+    for celsius, (time_t, run_t) in core_temperatures(corner, guess, CHARGE_TEMPERATURES).items():
+        gain_t = fit.interpolate_gain(gain_celsius, idle, celsius)
+        charges[celsius] = fit.reset_charge(c, gain_t, sample(run_t, LAST + 1.0e-6 - 10e-9, time_t),
+                                            sample(run_t, LAST + 3.5e-6 - 10e-9, time_t))
+    charge_celsius = sorted(charges)
+    log("Q_RESET " + ", ".join(f"{charges[t] * 1e15:.2f} fC at {t:g} C" for t in charge_celsius))
+
     # Diode nodes: their small-signal tails give their own capacitance, C = tau I_feed / (N VT) less the
-    # switched capacitors on them. VBE8 from its amplify tail, 300 ns past the edge, where C_B sits on it;
+    # switched capacitors on them. VBE8 from its amplify tail, 500 ns past the edge, where C_B sits on it;
     # VBE1 from its reset tail, where C_F and C_B sit on it, the tail that sets the VBE1 that reset samples
     kelvin_ratio = (corner.temp + fit.ZERO_C) / fit.T_NOM
     unit = bias["BIAS_UNIT"] * kelvin_ratio ** bias["BIAS_EXPONENT"]
     q8_current = feeds["Q8_FEED"] * (1 + law["Q8_FEED_TC"] * (corner.temp + fit.ZERO_C - fit.T_NOM)) * unit
-    tau_d8 = fit.first_order(time, idle_run["vbe8"], 5.3e-6, 5.95e-6)[0]
-    tau_d1 = fit.first_order(time, idle_run["vbe1"], 4.3e-6, 4.98e-6)[0]
+    tau_d8 = fit.first_order(time, idle_run["vbe8"], LAST + 1.5e-6, LAST + 1.99e-6)[0]
+    tau_d1 = fit.first_order(time, idle_run["vbe1"], LAST + 0.3e-6, LAST + 0.98e-6)[0]
     nodes = {"C_D1": fit.node_capacitance(tau_d1, feeds["Q1_FEED"] * unit, corner.temp, law["N_EMISSION"], c["C_F"] + c["C_B"]),
              "C_D8": fit.node_capacitance(tau_d8, q8_current, corner.temp, law["N_EMISSION"], c["C_B"])}
     log(f"VBE1 reset tail {tau_d1 * 1e9:.0f} ns, C_D1 {nodes['C_D1'] * 1e12:.2f} pF; "
@@ -326,7 +365,7 @@ def parameters(corner):
                                                       ("_BOOST", time_boost, boost_run, gain_boost, reset_b, q_reset_boost)):
         taus["TAU_RESET" + label + "_NS"] = fit.first_order(time_run, run["out"], 4.01e-6, 4.6e-6)[0] * 1e9
         target = fit.amplify_target(c, g, at_reset, run["vbe1"], run["vbe8"], run["vrep"], charge)
-        tau_lag, lag_rms[label] = fit.lag_time_constant(time_run, run["out"], target, 5.2e-6, 5.99e-6)
+        tau_lag, lag_rms[label] = fit.lag_time_constant(time_run, run["out"], target, LAST + 1.2e-6, LAST + 1.99e-6)
         taus["TAU_AMPLIFY" + label + "_NS"] = tau_lag * 1e9
         taus["TAU_HOLD" + label + "_NS"] = fit.first_order(time_run, run["vref"], 2.02e-6, 3.5e-6)[0] * 1e9
     log(f"OTA lag in amplify {taus['TAU_AMPLIFY_NS']:.0f} ns within {lag_rms[''] * 1e3:.2f} mV rms, "
@@ -343,7 +382,8 @@ def parameters(corner):
               "Q_KICK_RISE": kick_rise * c_hold, "Q_KICK_FALL": kick_fall * c_hold}
     extra = {"gain_celsius": gain_celsius, "gain_idle": idle, "gain_boost": boosted,
              "q_reset_boost": q_reset_boost, "diode_fit_mv": diode_error * 1e3, "bias_fit_pct": bias_error * 100,
-             "core_out_mv": amplify["out"] * 1e3, "ota_lag_mv": lag_rms[""] * 1e3}
+             "core_out_mv": amplify["out"] * 1e3, "ota_lag_mv": lag_rms[""] * 1e3,
+             "charge_celsius": charge_celsius, "charges": [charges[t] for t in charge_celsius]}
     return values, extra
 
 
@@ -386,14 +426,16 @@ def trace_figures(path):
 
 
 def at_temperature(values, extra, celsius):
-    """The parameters with the run's temperature, gain and leakage moved to another temperature.
+    """The parameters with the run's temperature, gain, reset charge and leakage moved to another temperature.
 
-    Leakage is scaled by a doubling every 10 C, which no block run here checks.
+    The gain and the reset charge are interpolated between the temperatures of their block runs, linear
+    in dB and in coulombs. Leakage is scaled by a doubling every 10 C, which no block run here checks.
     """
     moved = dict(values)
     moved["TEMP_C"] = celsius
     moved["GAIN"] = fit.interpolate_gain(extra["gain_celsius"], extra["gain_idle"], celsius)
     moved["GAIN_BOOST"] = fit.interpolate_gain(extra["gain_celsius"], extra["gain_boost"], celsius)
+    moved["Q_RESET"] = float(np.interp(celsius, extra["charge_celsius"], extra["charges"]))
     moved["I_LEAK"] = values["I_LEAK"] * 2 ** ((celsius - values["TEMP_C"]) / 10)
     return moved
 

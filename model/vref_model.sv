@@ -38,7 +38,8 @@ module vref_model #(
   parameter real C_D1 = 5.0e-12,
   parameter real C_D8 = 1.8e-12,
 
-  // OTA
+  // OTA, its output between ground and the rail
+  parameter real VDDA = 1.2,
   parameter real GAIN = 1900.0,
   parameter real GAIN_BOOST = 1150.0,
   parameter real TAU_RESET_NS = 20.0,
@@ -181,6 +182,10 @@ module vref_model #(
     // the charge equation's target, which moves with VBE1 and VBE8, with the
     // OTA's own closed-loop time constant
     out = out + (target - out) * (1.0 - $exp(-STEP_NS / tau_output));
+    // While the diode nodes still charge at start-up, the target can lie
+    // beyond the rails, where the output stops
+    if (out < 0.0) out = 0.0;
+    if (out > VDDA) out = VDDA;
     if (on && ph3)
       vref = vref + (out - vref) * (1.0 - $exp(-STEP_NS / tau_hold));
     else

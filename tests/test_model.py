@@ -148,6 +148,31 @@ def test_a_tail_too_fast_for_its_switched_capacitors_fails():
         fit.node_capacitance(-1e-7, 0.5e-6, 27, 1.0)
 
 
+def diode_node(time, start, law, thermal, tau):
+    """The model's diode node recovering from start towards law."""
+    a = np.exp(-(start - law) / thermal) - 1
+    return law - thermal * np.log(1 + a * np.exp(-time / tau))
+
+
+@pytest.mark.parametrize("start", [0.600, 0.630])
+def test_diode_recovery_gives_its_time_constant_from_a_dip_and_a_rise(start):
+    time = np.arange(0, 1e-6, 2e-9)
+    values = diode_node(time, start, 0.621, 0.0265, 47e-9)
+    tau, final = fit.diode_recovery(time, values, 0.05e-6, 0.7e-6, 0.0265)
+    assert tau == pytest.approx(47e-9, rel=1e-3)
+    assert final == pytest.approx(0.621, abs=1e-6)
+
+
+def test_a_garbled_diode_recovery_fails():
+    time = np.arange(0, 1e-6, 2e-9)
+    values = diode_node(time, 0.600, 0.621, 0.0265, 47e-9)
+    values[100] = np.inf
+    with pytest.raises(MeasureError):
+        fit.diode_recovery(time, values, 0.05e-6, 0.7e-6, 0.0265)
+    with pytest.raises(MeasureError):
+        fit.diode_recovery(time, values, 2e-6, 3e-6, 0.0265)
+
+
 def lagged(time, target, tau, start):
     """A first-order lag of target, exact for a target that is constant between samples."""
     out = np.empty_like(target)

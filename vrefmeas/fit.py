@@ -191,6 +191,30 @@ def first_order(time, values, start, stop):
     return float(tau), float(initial), float(final)
 
 
+def diode_recovery(time, values, start, stop, thermal):
+    """Time constant and final level of a diode node recovering over [start, stop], as the model's diode node.
+
+    The model's node, C dv/dt = I (1 - exp((v - v_law) / (N VT))), gives
+    v = v_law - N VT ln(1 + a exp(-t / tau)) with tau = C N VT / I; thermal is N VT in volts.
+    A dip (a > 0) recovers at first at I / C, a rise (a < 0) at first faster than tau.
+    """
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10 or not np.all(np.isfinite(values[inside])):
+        raise MeasureError(f"too few finite samples to fit a diode node from {start:g} to {stop:g} s")
+    times, samples = time[inside] - start, values[inside]
+    law = lambda t, final, a, tau: final - thermal * np.log(1 + a * np.exp(-t / tau))
+    first = np.exp(-(samples[0] - samples[-1]) / thermal) - 1
+    try:
+        (final, a, tau), _ = curve_fit(law, times, samples, p0=[samples[-1], first, (stop - start) / 8],
+                                       bounds=([samples.min() - thermal, -0.999, 1e-12], [samples.max() + thermal, 1e6, 1.0]),
+                                       maxfev=5000)
+    except (RuntimeError, ValueError) as error:
+        raise MeasureError(f"no diode-node fit from {start:g} to {stop:g} s: {error}") from None
+    if not 0 < tau < 10 * (stop - start):
+        raise MeasureError(f"a diode-node fit gave a time constant of {tau:g} s")
+    return float(tau), float(final)
+
+
 def reset_charge(c, gain, reset, amplify):
     """The charge that the switches leave on N, from a core run's node voltages at the end of reset and of amplify.
 

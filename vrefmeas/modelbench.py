@@ -344,17 +344,18 @@ def parameters(corner):
     charge_celsius = sorted(charges)
     log("Q_RESET " + ", ".join(f"{charges[t] * 1e15:.2f} fC at {t:g} C" for t in charge_celsius))
 
-    # Diode nodes: their small-signal tails give their own capacitance, C = tau I_feed / (N VT) less the
-    # switched capacitors on them. VBE8 from its amplify tail, 500 ns past the edge, where C_B sits on it;
-    # VBE1 from its reset tail, where C_F and C_B sit on it, the tail that sets the VBE1 that reset samples
+    # Diode nodes: their recovery in amplify gives their own capacitance, C = tau I_feed / (N VT) less the
+    # switched capacitor on them, C_A on VBE1 and C_B on VBE8, fitted as the model's diode node recovers.
+    # The windows start past the output's kick at the phase change
     kelvin_ratio = (corner.temp + fit.ZERO_C) / fit.T_NOM
     unit = bias["BIAS_UNIT"] * kelvin_ratio ** bias["BIAS_EXPONENT"]
     q8_current = feeds["Q8_FEED"] * (1 + law["Q8_FEED_TC"] * (corner.temp + fit.ZERO_C - fit.T_NOM)) * unit
-    tau_d8 = fit.first_order(time, idle_run["vbe8"], LAST + 1.5e-6, LAST + 1.99e-6)[0]
-    tau_d1 = fit.first_order(time, idle_run["vbe1"], LAST + 0.3e-6, LAST + 0.98e-6)[0]
-    nodes = {"C_D1": fit.node_capacitance(tau_d1, feeds["Q1_FEED"] * unit, corner.temp, law["N_EMISSION"], c["C_F"] + c["C_B"]),
+    thermal = law["N_EMISSION"] * fit.BOLTZMANN_Q * (corner.temp + fit.ZERO_C)
+    tau_d1 = fit.diode_recovery(time, idle_run["vbe1"], LAST + 1.1e-6, LAST + 1.95e-6, thermal)[0]
+    tau_d8 = fit.diode_recovery(time, idle_run["vbe8"], LAST + 1.4e-6, LAST + 1.99e-6, thermal)[0]
+    nodes = {"C_D1": fit.node_capacitance(tau_d1, feeds["Q1_FEED"] * unit, corner.temp, law["N_EMISSION"], c["C_A"]),
              "C_D8": fit.node_capacitance(tau_d8, q8_current, corner.temp, law["N_EMISSION"], c["C_B"])}
-    log(f"VBE1 reset tail {tau_d1 * 1e9:.0f} ns, C_D1 {nodes['C_D1'] * 1e12:.2f} pF; "
+    log(f"VBE1 amplify tail {tau_d1 * 1e9:.0f} ns, C_D1 {nodes['C_D1'] * 1e12:.2f} pF; "
         f"VBE8 amplify tail {tau_d8 * 1e9:.0f} ns, C_D8 {nodes['C_D8'] * 1e12:.2f} pF")
 
     # The output in reset and the hold as first-order steps. In amplify the output lags the charge
@@ -376,7 +377,7 @@ def parameters(corner):
     droop = fit.step_at(time, idle_run["vref"], 4.75e-6, 1.15e-6, 1.15e-6) / 2.3e-6
     kick_rise, kick_fall = kick(corner, amplify["out"])
 
-    values = {"TEMP_C": corner.temp, **law, **feeds, **bias,
+    values = {"TEMP_C": corner.temp, "VDDA": corner.vdd, **law, **feeds, **bias,
               **c, **nodes, "GAIN": gain, "GAIN_BOOST": gain_boost, **taus, "Q_RESET": q_reset, "C_HOLD": c_hold,
               "Q_HOLD": hold_step * c_hold, "I_LEAK": -droop * c_hold,
               "Q_KICK_RISE": kick_rise * c_hold, "Q_KICK_FALL": kick_fall * c_hold}

@@ -35,8 +35,8 @@ module vref_model #(
 
   // grounded capacitance of the diode nodes besides C_F, C_A and C_B:
   // decoupling cap_cmim, the npn units and the wiring
-  parameter real C_D1 = 5.0e-12,
-  parameter real C_D8 = 1.8e-12,
+  parameter real C_D1 = 2.3e-12,
+  parameter real C_D8 = 2.0e-12,
 
   // OTA, its output between ground and the rail
   parameter real VDDA = 1.2,
@@ -44,8 +44,8 @@ module vref_model #(
   parameter real GAIN_BOOST = 1150.0,
   parameter real TAU_RESET_NS = 20.0,
   parameter real TAU_RESET_BOOST_NS = 20.0,
-  parameter real TAU_AMPLIFY_NS = 85.0,
-  parameter real TAU_AMPLIFY_BOOST_NS = 60.0,
+  parameter real TAU_AMPLIFY_NS = 100.0,
+  parameter real TAU_AMPLIFY_BOOST_NS = 40.0,
   parameter real TAU_HOLD_NS = 200.0,
   parameter real TAU_HOLD_BOOST_NS = 100.0,
 

@@ -100,7 +100,7 @@ slow        621.67 mV   620.92 mV    0.75 mV  25.0 ppm/C   24.3 ppm/C     0.79 (
 fast        616.00 mV   616.09 mV    0.10 mV  7.1 ppm/C    3.2 ppm/C      1.24 (1.22)  4.6 (5.8)
 ==========  ==========  ===========  =======  ===========  =============  ===========  ===========
 
-Ripple is in mV and start-up in us, the transistors' in parentheses. Ripple and start-up are not judged against the transistors. The model's curves keep the transistors' shape: at tt the transistors stay within 0.05 mV from 0 to 85 C and the model falls 0.49 mV, at slow both rise by 1.3 mV, and at fast both fall at the hot end, by 0.16 mV on the transistors and 0.37 mV on the model. Half a millivolt is the model's accuracy, so at tt, where the transistors are flat, the model's tc stays about 8 ppm/C above theirs. The slow corner's error is mostly VBE1 at the end of reset: the OTA's slow settling in reset drags it through C_F and C_B, so the transistors' VBE1 is 0.18 mV short of its diode level when reset ends and the model's is not, which (C_F + C_B) / C_F turns into about 0.7 mV. At a clock duty of 30 % at tt the model gave 619.12 mV and the transistors 618.64 mV (from ``make model-sweeps``), and over duties of 30 to 70 % the model stays within 619.09 to 619.13 mV.
+Ripple is in mV and start-up in us, the transistors' in parentheses. Ripple and start-up are not judged against the transistors. The model's curves keep the transistors' shape: at tt the transistors stay within 0.05 mV from 0 to 85 C and the model falls 0.49 mV, at slow both rise by 1.3 mV, and at fast both fall at the hot end, by 0.16 mV on the transistors and 0.37 mV on the model. Half a millivolt is the model's accuracy, so at tt, where the transistors are flat, the model's tc stays about 8 ppm/C above theirs. The slow corner's error is mostly VBE1 at the end of reset: the OTA's slow settling in reset drags it through C_F and C_B, so the transistors' VBE1 is 0.18 mV short of its diode level when reset ends and the model's is not, which (C_F + C_B) / C_F turns into about 0.7 mV. At a clock duty of 30 % at tt the model gave 619.12 mV and the transistors 618.64 mV (from ``make model-sweeps``), and over duties of 30 to 70 % the model stays within 619.09 to 619.12 mV.
 
 Sweeps
 ------

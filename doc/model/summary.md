@@ -4,10 +4,10 @@
 
 | Corner | Model VREF | Transistor VREF | Model error | Model tc, 0 to 85 C in 1 C steps | Result |
 |---|---|---|---|---|---|
-| tt | 619.19 mV | 618.62 mV at 27 C | 0.56 mV | 48.9 ppm/C | met |
-| slow | 621.03 mV | 620.92 mV at 0 C | 0.11 mV | 18.7 ppm/C | met |
-| fast | 615.96 mV | 616.09 mV at 85 C | 0.14 mV | 8.5 ppm/C | met |
+| tt | 619.12 mV | 618.62 mV at 27 C | 0.50 mV | 9.3 ppm/C | met |
+| slow | 621.67 mV | 620.92 mV at 0 C | 0.75 mV | 25.0 ppm/C | met |
+| fast | 616.00 mV | 616.09 mV at 85 C | 0.10 mV | 7.1 ppm/C | met |
 
 Duty-cycle sweep of the bench clock at tt, 30 % to 70 %:
 
-Model VREF spans 619.11 mV to 619.24 mV. The transistors at a duty of 30 % gave 618.64 mV and 0.90 mV of ripple.
+Model VREF spans 619.09 mV to 619.12 mV. The transistors at a duty of 30 % gave 618.64 mV and 0.90 mV of ripple.

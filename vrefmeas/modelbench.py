@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -63,14 +64,15 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def ngspice(corner, name, body):
-    """Run one deck in the corner's folder and return its log; any ngspice error fails the bench."""
-    deck = corner.folder / f"{name}.sp"
+def ngspice(corner, name, body, folder=None):
+    """Run one deck in the corner's folder, or the folder given, and return its log; any ngspice error fails the bench."""
+    folder = folder or corner.folder
+    deck = folder / f"{name}.sp"
     deck.write_text(f"* Model bench, {name} block run\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
     log(f"running the {name} deck")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
-    (corner.folder / f"{name}.log").write_text(text)
+    (folder / f"{name}.log").write_text(text)
     if result.returncode != 0 or ERROR_LINE.search(text):
         found = ERROR_LINE.search(text)
         raise MeasureError(f"the {name} deck failed (exit {result.returncode}): {found.group(0) if found else 'see ' + name + '.log'}")
@@ -291,12 +293,7 @@ wrdata startup.txt v(VREF) v(EN) v(READY)
     folder = corner.folder / name
     folder.mkdir(exist_ok=True)
     spiceinit(folder)
-    saved = corner.folder
-    corner.folder = folder
-    try:
-        ngspice(corner, "macro", body)
-    finally:
-        corner.folder = saved
+    ngspice(corner, "macro", body, folder)
     return post.startup(folder, corner.vdd)
 
 
@@ -459,9 +456,23 @@ def write_csv(path, generator, header, rows):
 
 
 def main(argv=None):
+    # The whole macro needs none of the fitted parameters, so it runs beside the block runs,
+    # on a second ngspice of one thread; its error still fails the bench when its result is read.
     try:
         corner = Corner()
         spiceinit(corner.folder)
+    except MeasureError as error:
+        print(f"Error: {error}")
+        return 1
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        log("starting the whole macro beside the block runs")
+        whole = beside.submit(macro, corner, "macro")
+        return measure(corner, whole)
+
+
+def measure(corner, whole):
+    """Fit, run the model and compare it with the whole macro's run, printing the figures."""
+    try:
         values, extra = parameters(corner)
         parameter_file = corner.folder / "parameters.csv"
         write_csv(parameter_file, "python3 -m vrefmeas model", ["parameter", "value"], list(values.items()))
@@ -471,8 +482,8 @@ def main(argv=None):
         log("running the fine temperature sweep on the model")
         sweep = fine_sweep(corner.folder, values, extra)
         write_csv(corner.folder / "fine_sweep.csv", "python3 -m vrefmeas model", ["temp_c", "vref_mv", "ripple_mv"], sweep)
-        log("running the whole macro")
-        transistors = macro(corner, "macro")
+        log("waiting for the whole macro")
+        transistors = whole.result()
 
         duty_rows = None
         if os.environ.get("VREF_MODEL_DUTY"):

@@ -194,21 +194,26 @@ CORE_NODES = "v(out) v(vref) v(inp) v(xcore.d1) v(xcore.d8)"
 CORE_NAMES = ["out", "vref", "vrep", "vbe1", "vbe8"]
 
 
-def core(corner, start_volts):
-    """Bias, core, OTA and hold stage with the next stage's load, four cycles each with boost low and high."""
-    body = f"""{CORE_CIRCUIT.format()}
+def core_deck(start_volts, control):
+    """Bias, core, OTA and hold stage with the next stage's load, the hold starting at start_volts."""
+    return f"""{CORE_CIRCUIT.format()}
 {PHASES}
 {LOAD.format(cclk="0")}
 {next_stage()}
 .ic v(vref)={start_volts:.4f}
 .control
 save {CORE_NODES}
-tran 5n 16u
+{control}
+.endc"""
+
+
+def core(corner, start_volts):
+    """The core deck for four cycles each with boost low and high."""
+    body = core_deck(start_volts, f"""tran 5n 16u
 wrdata core_idle.txt {CORE_NODES}
 alter vboost dc = {corner.vdd:g}
 tran 5n 16u
-wrdata core_boost.txt {CORE_NODES}
-.endc"""
+wrdata core_boost.txt {CORE_NODES}""")
     ngspice(corner, "core", body)
     return read(corner.folder / "core_idle.txt", CORE_NAMES), read(corner.folder / "core_boost.txt", CORE_NAMES)
 
@@ -218,19 +223,11 @@ def core_temperatures(corner, start_volts, temperatures):
     temperatures = [t for t in temperatures if abs(t - corner.temp) > 1.0]
     if not temperatures:
         return {}
-    body = f"""{CORE_CIRCUIT.format()}
-{PHASES}
-{LOAD.format(cclk="0")}
-{next_stage()}
-.ic v(vref)={start_volts:.4f}
-.control
-save {CORE_NODES}
-foreach celsius {" ".join(f"{t:g}" for t in temperatures)}
+    body = core_deck(start_volts, f"""foreach celsius {" ".join(f"{t:g}" for t in temperatures)}
   option temp=$celsius
   tran 5n 16u
   wrdata core_{{$celsius}}.txt {CORE_NODES}
-end
-.endc"""
+end""")
     ngspice(corner, "core_temperatures", body)
     return {t: read(corner.folder / f"core_{t:g}.txt", CORE_NAMES) for t in temperatures}
 

@@ -95,6 +95,7 @@ module vref_model #(
     real law, nvt, tau_s, y;
     if (current <= 0.0) return v;
     law = diode(current, units);
+    if (farads <= 0.0) return law;  // a node with no capacitance follows its law at once
     nvt = N_EMISSION * VT;
     tau_s = farads * nvt / current;
     y = $exp(-(v - law) / nvt);

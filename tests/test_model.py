@@ -140,12 +140,16 @@ def test_node_capacitance_from_a_diode_tail():
     assert fit.node_capacitance(tau, 0.5e-6, 27, 1.02, 1.5e-12) == pytest.approx(2.5e-12, rel=1e-9)
 
 
-def test_a_tail_too_fast_for_its_switched_capacitors_fails():
+def test_a_tail_too_fast_for_its_switched_capacitors_gives_a_negative_capacitance():
     thermal = fit.BOLTZMANN_Q * (27 + fit.ZERO_C)
-    with pytest.raises(MeasureError):
-        fit.node_capacitance(1e-12 * thermal / 0.5e-6, 0.5e-6, 27, 1.0, 1.5e-12)
+    assert fit.node_capacitance(1e-12 * thermal / 0.5e-6, 0.5e-6, 27, 1.0, 1.5e-12) == pytest.approx(-0.5e-12, rel=1e-9)
+
+
+def test_a_tail_with_no_time_constant_fails():
     with pytest.raises(MeasureError):
         fit.node_capacitance(-1e-7, 0.5e-6, 27, 1.0)
+    with pytest.raises(MeasureError):
+        fit.node_capacitance(1e-7, 0.0, 27, 1.0)
 
 
 def diode_node(time, start, law, thermal, tau):

@@ -254,16 +254,14 @@ def node_capacitance(tau, current, celsius, emission, switched=0.0):
     """Grounded capacitance of a diode node from its small-signal recovery time constant.
 
     A node fed with current I into a diode recovers with tau = C N VT / I, so C = tau I / (N VT);
-    switched is the part of C that the switched capacitors on the node in that phase make up.
+    switched is the part of C that the switched capacitors on the node in that phase make up. The
+    result is negative when the node recovers faster than its switched capacitors allow, which a
+    sound core does not do; the caller decides what to make of it.
     """
     thermal = emission * BOLTZMANN_Q * (celsius + ZERO_C)
     if not (tau > 0 and current > 0 and thermal > 0):
         raise MeasureError(f"no node capacitance from tau {tau:g} s and {current:g} A")
-    farads = tau * current / thermal - switched
-    if not farads > 0:
-        raise MeasureError(f"a diode node's own capacitance came out at {farads:g} F: tau {tau:g} s is shorter "
-                           f"than its {switched:g} F of switched capacitors allow")
-    return float(farads)
+    return float(tau * current / thermal - switched)
 
 
 def lag_time_constant(time, values, target, start, stop, step=1e-9):

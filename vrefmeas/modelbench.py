@@ -347,10 +347,14 @@ def parameters(corner):
     thermal = law["N_EMISSION"] * fit.BOLTZMANN_Q * (corner.temp + fit.ZERO_C)
     tau_d1 = fit.diode_recovery(time, idle_run["vbe1"], LAST + 1.1e-6, LAST + 1.95e-6, thermal)[0]
     tau_d8 = fit.diode_recovery(time, idle_run["vbe8"], LAST + 1.4e-6, LAST + 1.99e-6, thermal)[0]
-    nodes = {"C_D1": fit.node_capacitance(tau_d1, feeds["Q1_FEED"] * unit, corner.temp, law["N_EMISSION"], c["C_A"]),
-             "C_D8": fit.node_capacitance(tau_d8, q8_current, corner.temp, law["N_EMISSION"], c["C_B"])}
-    log(f"VBE1 amplify tail {tau_d1 * 1e9:.0f} ns, C_D1 {nodes['C_D1'] * 1e12:.2f} pF; "
-        f"VBE8 amplify tail {tau_d8 * 1e9:.0f} ns, C_D8 {nodes['C_D8'] * 1e12:.2f} pF")
+    # A node that recovers faster than its switched capacitors allow fits a negative capacitance of its
+    # own. The model then gives it none, so that the node follows its diode law at once, and the fitted
+    # figure is printed (c_d1_pf, c_d8_pf), so that such a core is seen.
+    fitted = {"C_D1": fit.node_capacitance(tau_d1, feeds["Q1_FEED"] * unit, corner.temp, law["N_EMISSION"], c["C_A"]),
+              "C_D8": fit.node_capacitance(tau_d8, q8_current, corner.temp, law["N_EMISSION"], c["C_B"])}
+    nodes = {name: max(farads, 0.0) for name, farads in fitted.items()}
+    log(f"VBE1 amplify tail {tau_d1 * 1e9:.0f} ns, C_D1 {fitted['C_D1'] * 1e12:.2f} pF; "
+        f"VBE8 amplify tail {tau_d8 * 1e9:.0f} ns, C_D8 {fitted['C_D8'] * 1e12:.2f} pF")
 
     # The output in reset and the hold as first-order steps. In amplify the output lags the charge
     # equation's target, taken from the run's own VBE1, VBE8 and replica, from 200 ns past the edge
@@ -378,7 +382,8 @@ def parameters(corner):
     extra = {"gain_celsius": gain_celsius, "gain_idle": idle, "gain_boost": boosted,
              "q_reset_boost": q_reset_boost, "diode_fit_mv": diode_error * 1e3, "bias_fit_pct": bias_error * 100,
              "core_out_mv": amplify["out"] * 1e3, "ota_lag_mv": lag_rms[""] * 1e3,
-             "charge_celsius": charge_celsius, "charges": [charges[t] for t in charge_celsius]}
+             "charge_celsius": charge_celsius, "charges": [charges[t] for t in charge_celsius],
+             "c_d1_pf": fitted["C_D1"] * 1e12, "c_d8_pf": fitted["C_D8"] * 1e12}
     return values, extra
 
 
@@ -514,6 +519,8 @@ def measure(corner, whole):
         "gain_boost_db": 20 * math.log10(values["GAIN_BOOST"]),
         "diode_fit_mv": extra["diode_fit_mv"],
         "ota_lag_fit_mv": extra["ota_lag_mv"],
+        "c_d1_pf": extra["c_d1_pf"],
+        "c_d8_pf": extra["c_d8_pf"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -90,7 +90,7 @@ Q_RESET is whatever the charge equation leaves unexplained at the end of the amp
 Agreement
 ---------
 
-The figures come from ``signoff sim signoff/vref.toml model --corner tt,slow,fast --samples 0 -j 3 --out /tmp/h1/runs/model`` (about 7 minutes on three cores), the transistors' temperature coefficient from ``signoff sim signoff/vref.toml tempco --corner tt,slow,fast --samples 0 -j 2 --out /tmp/h1/runs/tempco``.
+The figures come from ``signoff sim signoff/vref.toml model --corner tt,slow,fast --samples 0 -j 3`` (about 7 minutes on three cores, before the model bench ran its whole macro beside its block runs, after which the tt corner alone took 2 min 1 s of wall time, against 3 min 36 s in that three-corner run), the transistors' temperature coefficient from ``signoff sim signoff/vref.toml tempco --corner tt,slow,fast --samples 0 -j 2``.
 
 ==========  ==========  ===========  =======  ===========  =============  ===========  ===========
 Corner      Model VREF  Transistors  Error    Model tc     Transistor tc  Ripple       Start-up

@@ -48,7 +48,7 @@ The figures come from the `.ci/run` of commit __CI_COMMIT__ on a clean clone wit
 
 The logic and flow rows run once, with no analog corner, and are listed under tt. The stretch goals are 10 us of start-up, met at tt and fast and missed at slow (finding LR9 of the design review), and 40 ppm/C, met at every corner. READY rises 18.5 us after EN at every corner. The output noise, an estimate from `.noise` (`signoff sim signoff/vref.toml noise --corner tt,slow,fast`, a bench with no row), is 321, 297 and 369 uV rms at tt, slow and fast.
 
-Every planted fault is caught in the same run: `cb_old_count` (C_B left at its count before VREF was centred, caught by `vref_typical`), `q1_feed_on_q8` (a Q1 feed unit's drain on the Q8 node, caught by the model row `model_vref_typical`), `seq_binary_count` (the sequencer's terminal count compared in binary with its Gray counter, caught by the logic bench) and `mb2_gate_on_s1` (a switch gate of the core's layout tapped onto the wrong phase track, caught by LVS in `signoff/vref_core.toml`).
+Every planted fault is caught in the same run: `cb_old_count` (C_B left at its count before VREF was centred, caught at the fast corner by the core row `core_out` in `signoff/vref_core.toml`), `q1_feed_on_q8` (a Q1 feed unit's drain on the Q8 node, caught by the model row `model_vref_typical`), `seq_binary_count` (the sequencer's terminal count compared in binary with its Gray counter, caught by the logic bench) and `mb2_gate_on_s1` (a switch gate of the core's layout tapped onto the wrong phase track, caught by LVS in `signoff/vref_core.toml`).
 
 The drawn blocks pass their own configurations (`signoff run signoff/vref_core.toml` and `signoff/vref_ota.toml`, in the same CI run): zero DRC errors in the kit's KLayout deck, an LVS match, and their own rows on the extracted netlist.
 

@@ -10,14 +10,16 @@
 * because under KLU their operating points failed in some runs.
 .option klu
 
-* Supply on, off for 5 us from 23 us, back in 10 us
-vvdd VDD 0 PWL(0 {vdd} 22u {vdd} 23u 0 28u 0 38u {vdd})
+* Supply on, off for 5 us from 21.5 us, back in 10 us
+* READY rises at 18.5 us at every corner, so the supply falls from 20.5 us. The record ends 3.5 us
+* after READY rises again at the slow corner, the last to do so.
+vvdd VDD 0 PWL(0 {vdd} 20.5u {vdd} 21.5u 0 26.5u 0 36.5u {vdd})
 ren VDD EN 1k
 vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)
 rclk clk_src CLK 1k
 
 * Start with the enable latch clear
-* The latch sets on the first falling CLK edge and READY is high well before 22 us. The
+* The latch sets on the first falling CLK edge and READY is high at 18.5 us. The
 * operating point with the rails on does not converge at the slow corner, so the run starts
 * with them off. The sequencer is the gate-level netlist, because d_cosim clears its state
 * when rst_n falls with the supply, while kit flops keep theirs as charge.
@@ -25,6 +27,6 @@ rclk clk_src CLK 1k
 
 .save v(VREF) v(READY) v(VDD)
 .control
-tran 10n 76u
+tran 10n 74.5u
 wrdata dropout.txt v(VREF) v(READY) v(VDD)
 .endc

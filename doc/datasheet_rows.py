@@ -31,6 +31,7 @@ SOURCES = {
     "shutdown": "extracted core and OTA, routed sequencer",
     "loopgain": "extracted core and OTA, schematic bias and hold stage",
     "model": "model",
+    "modelfit": "model",
     "biasstart": "schematic bias cell and power gating",
     "pgate_enable": "schematic power gating",
     "bias_dc": "schematic bias cell",

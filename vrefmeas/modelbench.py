@@ -319,7 +319,11 @@ def parameters(corner):
     # Start the hold 50 mV below the transistors' VREF, a small step for the time constant
     at = np.interp(corner.temp, celsius, wave["vbe1"])
     guess = (1 - c["C_A"] / c["C_F"]) * at + c["C_B"] / c["C_F"] * np.interp(corner.temp, celsius, wave["vbe1"] - wave["vbe8"])
-    (time, idle_run), (time_boost, boost_run) = core(corner, guess - 0.05)
+    # The core at other temperatures needs nothing of the first core run, so it runs beside it
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        other_temperatures = beside.submit(core_temperatures, corner, guess, CHARGE_TEMPERATURES)
+        (time, idle_run), (time_boost, boost_run) = core(corner, guess - 0.05)
+        temperature_runs = other_temperatures.result()
     # The charge on N from the last cycle, whose hold starts within a fraction of a millivolt of the output
     def sample(run, at_time, scale=time):
         return {key: float(np.interp(at_time, scale, values)) for key, values in run.items()}
@@ -331,7 +335,7 @@ def parameters(corner):
     # The same solve on the core run at other temperatures, hold started at the expected VREF, so that
     # the fine sweep moves Q_RESET with temperature as it moves the gain
     charges = {corner.temp: q_reset}
-    for celsius, (time_t, run_t) in core_temperatures(corner, guess, CHARGE_TEMPERATURES).items():
+    for celsius, (time_t, run_t) in temperature_runs.items():
         gain_t = fit.interpolate_gain(gain_celsius, idle, celsius)
         charges[celsius] = fit.reset_charge(c, gain_t, sample(run_t, LAST + 1.0e-6 - 10e-9, time_t),
                                             sample(run_t, LAST + 3.5e-6 - 10e-9, time_t))
@@ -458,14 +462,21 @@ def write_csv(path, generator, header, rows):
 
 
 def main(argv=None):
-    # The whole macro needs none of the fitted parameters, so it runs beside the block runs,
-    # on a second ngspice of one thread; its error still fails the bench when its result is read.
+    """The model bench; with --fit-only, the block runs, the fit and the model without the whole macro."""
+    argv = [] if argv is None else list(argv)
+    if argv not in ([], ["--fit-only"]):
+        print(f"Error: unknown arguments {argv}; the one option is --fit-only")
+        return 1
     try:
         corner = Corner()
         spiceinit(corner.folder)
     except MeasureError as error:
         print(f"Error: {error}")
         return 1
+    if argv:
+        return measure(corner, None)
+    # The whole macro needs none of the fitted parameters, so it runs beside the block runs,
+    # on a second ngspice of one thread; its error still fails the bench when its result is read.
     with ThreadPoolExecutor(max_workers=1) as beside:
         log("starting the whole macro beside the block runs")
         whole = beside.submit(macro, corner, "macro")
@@ -473,7 +484,8 @@ def main(argv=None):
 
 
 def measure(corner, whole):
-    """Fit, run the model and compare it with the whole macro's run, printing the figures."""
+    """Fit and run the model, and compare it with the whole macro's run where there is one, printing the figures."""
+    transistors = None
     try:
         values, extra = parameters(corner)
         parameter_file = corner.folder / "parameters.csv"
@@ -484,11 +496,12 @@ def measure(corner, whole):
         log("running the fine temperature sweep on the model")
         sweep = fine_sweep(corner.folder, values, extra)
         write_csv(corner.folder / "fine_sweep.csv", "python3 -m vrefmeas model", ["temp_c", "vref_mv", "ripple_mv"], sweep)
-        log("waiting for the whole macro")
-        transistors = whole.result()
+        if whole is not None:
+            log("waiting for the whole macro")
+            transistors = whole.result()
 
         duty_rows = None
-        if os.environ.get("VREF_MODEL_DUTY"):
+        if whole is not None and os.environ.get("VREF_MODEL_DUTY"):
             duty = float(os.environ["VREF_MODEL_DUTY"])
             log("running the duty-cycle sweep on the model")
             duty_rows = [(d, *(run_model(corner.folder, values, duty=d, name="duty")[key] for key in ("vref_mv", "ripple_mv")))
@@ -503,13 +516,9 @@ def measure(corner, whole):
 
     temperatures = [row[0] for row in sweep]
     figures = {
-        "model_error_mv": abs(model["vref_mv"] - transistors["vref_mv"]),
         "vref_mv": model["vref_mv"],
-        "transistor_vref_mv": transistors["vref_mv"],
         "ripple_mv": model["ripple_mv"],
-        "transistor_ripple_mv": transistors["ripple_mv"],
         "startup_us": model["startup_us"],
-        "transistor_startup_us": transistors["startup_us"],
         "tc_ppm": tempco.box_ppm(temperatures, [row[1] / 1e3 for row in sweep]),
         "core_out_mv": extra["core_out_mv"],
         "temp_c": values["TEMP_C"],
@@ -522,6 +531,13 @@ def measure(corner, whole):
         "c_d1_pf": extra["c_d1_pf"],
         "c_d8_pf": extra["c_d8_pf"],
     }
+    if transistors is not None:
+        figures |= {
+            "model_error_mv": abs(model["vref_mv"] - transistors["vref_mv"]),
+            "transistor_vref_mv": transistors["vref_mv"],
+            "transistor_ripple_mv": transistors["ripple_mv"],
+            "transistor_startup_us": transistors["startup_us"],
+        }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -48,7 +48,9 @@ Model bench
 
 The command bench ``model`` in ``signoff/vref.toml`` (``python3 -m vrefmeas model``) runs, at each corner, the block decks below through the corner's header and netlist, fits the parameters, runs the model in Icarus at the corner's temperature and at every degree from 0 C to 85 C, and runs the whole macro as the startup bench does (31 us). It prints ``model_error_mv``, the absolute difference between the model's settled VREF and the transistors', along with the model's ``vref_mv``, ``ripple_mv``, ``startup_us`` and ``tc_ppm`` and the transistors' ``transistor_vref_mv``, ``transistor_ripple_mv`` and ``transistor_startup_us``, and the fits' residuals ``diode_fit_mv`` and ``ota_lag_fit_mv`` (rms of the OTA's lag behind the charge equation's target). Any ngspice error, missing file or failed fit makes it exit 1. The fitted parameters are written to ``parameters.csv`` and the fine sweep to ``fine_sweep.csv`` in the run folder.
 
-The row ``model_agreement`` (at most 2 mV at every corner) judges ``model_error_mv``, the project's row ``model_tempco`` holds ``tc_ppm`` to 80 ppm/C, and ``model_vref_typical`` holds the model's settled VREF at tt to the window of ``vref_typical`` (614 to 626 mV).
+To save time, the whole macro runs beside the block runs, and the core at its other temperatures beside the first core run, each as an ngspice of one thread; an error in either still fails the bench. ``python3 -m vrefmeas model --fit-only`` makes the same block runs, fit and model runs without the whole macro, and so prints no ``model_error_mv`` or transistor figures. It is the command of the bench ``modelfit``, which serves the row ``model_vref_typical`` at tt, so that the planted fault that row judges costs no whole-macro run in CI.
+
+The row ``model_agreement`` (at most 2 mV at every corner) judges ``model_error_mv``, the project's row ``model_tempco`` holds ``tc_ppm`` to 80 ppm/C, and ``model_vref_typical`` holds the model's settled VREF at tt, from the bench ``modelfit``, to the window of ``vref_typical`` (614 to 626 mV).
 
 ==========================================  =====================  ==========================================================
 Parameter                                   tt value               Block run

@@ -79,7 +79,7 @@ With the mirror devices MD1, MO1, MD2 and MO2 2 um long, the same run gave a boo
 Supply dropout bench
 --------------------
 
-The dropout deck powers the whole macro with EN tied to VDD through 1 kOhm. The enable latch is set by the first falling CLK edge and READY is high before 22 us. VDD then falls to 0 V in 1 us, stays there for 5 us and ramps back in 10 us. The sequencer is the gate-level netlist. With d_cosim, rst_n falls below the bridge threshold as the supply collapses, so the sequencer model clears ``ready_raw`` and restarts its count, and a first version of this deck on d_cosim passed by 5.4 us at tt with the old power gating (``signoff sim signoff/vref.toml dropout --corner tt`` on that deck). The kit flops keep their state as charge, as the latches of ``vref_pgate`` do, and then READY follows VDD up when the supply returns.
+The dropout deck powers the whole macro with EN tied to VDD through 1 kOhm. The enable latch is set by the first falling CLK edge and READY rises at 18.5 us. VDD then falls to 0 V in 1 us from 20.5 us, stays there for 5 us and ramps back in 10 us. The sequencer is the gate-level netlist. With d_cosim, rst_n falls below the bridge threshold as the supply collapses, so the sequencer model clears ``ready_raw`` and restarts its count, and a first version of this deck on d_cosim passed by 5.4 us at tt with the old power gating (``signoff sim signoff/vref.toml dropout --corner tt`` on that deck). The kit flops keep their state as charge, as the latches of ``vref_pgate`` do, and then READY follows VDD up when the supply returns.
 
 ``python3 -m vrefmeas dropout`` takes the supply as back when it rises through 90 % of its final value. READY has risen at that moment if it is already above half the supply, and otherwise at its first rise after it. The figure ``ready_margin_us`` is that rise less the time VREF settles within 0.5 % of its final value, counted from the same moment. The measurement fails when READY is not high before the dropout, when it is low at the end of the record and when VREF ends outside the band. A rise of READY while the supply is below 90 % is not counted, because the logic cannot hold its outputs low there.
 
@@ -96,12 +96,12 @@ vref_mv                  618.6   620.5   616.1
 
 ``ready_us`` and ``settle_us`` count from the moment the supply is back. With the previous power gating the same deck gave -7.00 us at tt, with READY already high then. With the default solver a run took 751 s of CPU at tt and 786 s at the slow corner; under KLU the three runs of the table above took 31 CPU minutes together (10 min 35 s on three cores). The bench allows 60 minutes.
 
-Where a shorter record was looked for, to save CI time: the supply is back at 37 us, and at the slow corner READY rises 35.5 us later, at 72.5 us, so the record cannot end much before its 76 us. READY first rises near 19.5 us, so the 22 us before the dropout could lose at most about 1.5 us, 2 % of the run. The deck was left as it is.
+Where a shorter record was looked for, to save CI time: with the supply falling from 22 us, it was back at 37 us, and at the slow corner READY rose 35.5 us later, at 72.5 us, so the record could not end much before its 76 us. READY first rises at 18.5 us, so the 22 us before the dropout could lose 1.5 us, 2 % of the run. The deck now drops the supply from 20.5 us and ends at 74.5 us. That moved the slow corner's margin from 8.52 us to 5.92 us (READY 35.0 us and VREF settled 29.1 us after the supply is back, against 35.5 us and 27.0 us; the CI run of commit 2cff30d), while tt and fast moved by less than 0.01 us. At the slow corner VREF enters its band only at a hold phase, so its settling moves in steps of a cycle with the clock's phase when the supply returns, while READY comes a fixed count after the reset releases. The margin therefore depends on that phase, and 5.9 us is the least of the two phases run. The supply ramp and dropout benches are in a configuration of their own, ``signoff/vref_supply.toml``, which CI runs beside ``signoff/vref.toml``, so that the dropout runs start at once rather than after every run of the locked rows. Other ways were tried and dropped: without ``chgtol=1e-16`` the runs at tt and slow stopped with "timestep too small" at an npn of the core, and with ``reltol=5e-4`` the run at tt stopped the same way (``signoff sim signoff/vref.toml dropout --corner tt,slow,fast --samples 0 -j 3`` on a copy of each).
 
 Operating point of the dropout deck
 -----------------------------------
 
-The first dropout deck set the enable latch, the synchroniser and the sequencer's flops by ``.ic`` so that the run began ready. The operating point then had VDDA on, and at the slow corner gmin stepping, source stepping and the transient operating point all failed at an npn of the core. Starting from ``uic`` with every state node set did not help either, because the decoupling capacitors start discharged whatever ``.ic`` says. The deck now sets only the enable latch clear, so the operating point has the rails off, and lets the macro start from the first CLK edge. That costs 22 us of simulated time.
+The first dropout deck set the enable latch, the synchroniser and the sequencer's flops by ``.ic`` so that the run began ready. The operating point then had VDDA on, and at the slow corner gmin stepping, source stepping and the transient operating point all failed at an npn of the core. Starting from ``uic`` with every state node set did not help either, because the decoupling capacitors start discharged whatever ``.ic`` says. The deck now sets only the enable latch clear, so the operating point has the rails off, and lets the macro start from the first CLK edge. That costs 20.5 us of simulated time.
 
 Sparse solver (KLU)
 -------------------

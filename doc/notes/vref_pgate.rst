@@ -171,15 +171,19 @@ The column "bod falls" gives the supply at which the brown-out detector releases
 starts from there.
 
 The whole-macro rows that depend on this block, each from
-``signoff sim signoff/vref.toml BENCH --corner CORNER --samples 0``:
+``signoff sim signoff/vref.toml BENCH --corner CORNER --samples 0`` when the detector was added
+(first three columns), and from the CI run of commit 2cff30d, with the OTA's 1 um mirrors, the
+dropout from 20.5 us and the 30 us shutdown record (last three):
 
-=======================================  =========  =========  =========
-Row                                      tt         ss         ff
-=======================================  =========  =========  =========
-dropout_ready (dropout, us)              9.93       5.95       12.75
-powerup_ready (powerup, us)              9.65       2.01       12.62
-powerdown_current (shutdown, nA)         --         --         13.65 (14 us record)
-=======================================  =========  =========  =========
+=======================================  ======  ======  =====================  ======  ======  ======
+Row                                      tt      ss      ff                     tt      ss      ff
+=======================================  ======  ======  =====================  ======  ======  ======
+dropout_ready (dropout, us)              9.93    5.95    12.75                  9.97    5.92    12.80
+powerup_ready (powerup, us)              9.65    2.01    12.62                  9.74    2.01    12.69
+powerdown_current (shutdown, nA)         --      --      13.65 (14 us record)   --      --      1.88
+=======================================  ======  ======  =====================  ======  ======  ======
+
+The benches of the first two rows are now in ``signoff/vref_supply.toml``.
 
 The power-down current was 12.50 nA at ff before the detector was added. The difference is the
 timer capacitor, which the detector holds empty for the first microsecond of the shutdown

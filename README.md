@@ -17,7 +17,7 @@ baobab-vref is a duty-cycled 620 mV reference macro for the always-on domain of 
 
 ## Results
 
-The figures come from the `.ci/run` of commit __CI_COMMIT__ on a clean clone with an empty HOME. Its `signoff run signoff/vref.toml` simulated every whole-macro bench with `vref_core` and `vref_ota` taken from their extracted layouts (Magic, capacitance only) and the other three analog blocks from their schematics, which are not drawn, so signoff labels each analog row "met on the schematic". Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones. The datasheet (`doc/datasheet.md`) gives every row with the source of each figure.
+The figures come from the `.ci/run` of commit __CI_COMMIT__ on a clean clone with an empty HOME. Its `signoff run` of `signoff/vref.toml` and of `signoff/vref_supply.toml` (the supply ramp and dropout benches, in a configuration of their own so that CI runs them beside the rest) simulated every whole-macro bench with `vref_core` and `vref_ota` taken from their extracted layouts (Magic, capacitance only) and the other three analog blocks from their schematics, which are not drawn, so signoff labels each analog row "met on the schematic". Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones. The datasheet (`doc/datasheet.md`) gives every row with the source of each figure.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -28,23 +28,23 @@ The figures come from the `.ci/run` of commit __CI_COMMIT__ on a clean clone wit
 | Sigma of VREF, 30 fixed-seed samples at tt | at most 6 mV | 4.07 mV | | | startup |
 | Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 5.97 mV/V | 4.61 mV/V | 3.62 mV/V | line |
 | Enabled supply current after READY | at most 8 uA | 7.38 uA | | | supply |
-| Power-down current, CLK running | at most 100 nA | | | __IOFF__ | shutdown |
+| Power-down current at rest, CLK running | at most 100 nA | | | 1.88 nA | shutdown |
 | OTA phase margin, reset / amplify / hold | at least 55 deg | 88.3 / 84.9 / 103.2 deg | 92.1 / 88.9 / 106.4 deg | 84.1 / 80.4 / 98.6 deg | loopgain |
 | OTA phase margin with boost high, reset / amplify / hold | at least 55 deg | 68.7 / 65.3 / 119.0 deg | 75.1 / 72.4 / 123.2 deg | 64.1 / 60.3 / 109.0 deg | loopgain |
 | Bias cell start-up to 1 % | at most 5 us | 4.00 us | 3.80 us | 3.92 us | biasstart |
-| Model against the extracted macro | at most 2 mV | __ME_TT__ | __ME_SLOW__ | __ME_FAST__ | model |
+| Model against the extracted macro | at most 2 mV | 0.50 mV | 0.75 mV | 0.10 mV | model |
 | Sequencer bench and reset test, failures | 0 | 0 | | | logic |
 | Sequencer setup / hold slack, 5 % derate, slow / fast Liberty | at least 0 ns | 99.25 / 0.098 ns | | | flow |
 | Sequencer routing violations | 0 | 0 | | | flow |
 | READY after VREF settles, VDD ramped with EN high | at least 0 us | 9.74 us | 2.01 us | 12.69 us | powerup |
-| READY after VREF settles, after a 5 us dropout of VDD | at least 0 us | 9.97 us | 8.52 us | 12.80 us | dropout |
+| READY after VREF settles, after a 5 us dropout of VDD | at least 0 us | 9.97 us | 5.92 us | 12.80 us | dropout |
 | VREF error when READY rises | -0.5 to 0.5 % | -0.05 % | -0.34 % | 0.05 % | startup |
 | VDDA within 5 % of VDD after EN | at most 1 us | 0.39 us | 0.55 us | 0.32 us | pgate_enable |
 | Bias unit current | 150 to 400 nA | 247 nA | 198 nA | 346 nA | bias_dc |
 | Ripple at ss, 1.32 V and 85 C | at most 2 mV | | 1.02 mV | | startup |
 | Start-up at ff, 1.08 V and 0 C | at most 20 us | | | 8.53 us | startup |
-| Model's temperature coefficient, 0 to 85 C in 1 C steps | at most 80 ppm/C | __MT_TT__ | __MT_SLOW__ | __MT_FAST__ | model |
-| Model's VREF at tt | 614 to 626 mV | __MV_TT__ | | | model |
+| Model's temperature coefficient, 0 to 85 C in 1 C steps | at most 80 ppm/C | 9.3 ppm/C | 25.0 ppm/C | 7.1 ppm/C | model |
+| Model's VREF at tt | 614 to 626 mV | 619.1 mV | | | modelfit |
 
 The logic and flow rows run once, with no analog corner, and are listed under tt. The stretch goals are 10 us of start-up, met at tt and fast and missed at slow (finding LR9 of the design review), and 40 ppm/C, met at every corner. READY rises 18.5 us after EN at every corner. The output noise, an estimate from `.noise` (`signoff sim signoff/vref.toml noise --corner tt,slow,fast`, a bench with no row), is 321, 297 and 369 uV rms at tt, slow and fast.
 
@@ -154,17 +154,35 @@ Run the measurement tests:
 
 ## Sign-off
 
-The project needs the `signoff` command. CI builds everything from source and runs `signoff run` on each configuration in `signoff/`. `signoff/vref.toml` simulates every bench at the typical, slow and fast corners, with a 30-sample fixed-seed mismatch run for the sigma row, and holds each figure to the specification's locked limits in `signoff/vref.limits.toml`. `signoff/vref_core.toml` and `signoff/vref_ota.toml` check the drawn blocks: DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row of each block on its extracted netlist. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs the `signoff` command. CI builds everything from source and runs `signoff run` on each configuration in `signoff/`. `signoff/vref.toml` simulates every bench at the typical, slow and fast corners, with a 30-sample fixed-seed mismatch run for the sigma row, and holds each figure to the specification's locked limits in `signoff/vref.limits.toml`. `signoff/vref_supply.toml` holds the two supply-event rows (VDD ramped with EN high, and a 5 us dropout of VDD), with the same macro, drawn blocks and corners. `signoff/vref_core.toml` and `signoff/vref_ota.toml` check the drawn blocks: DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row of each block on its extracted netlist. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## Simulation time
 
-The latest whole `.ci/run`, on a clean clone of commit 1775107 with an empty HOME, took 30 min 8.7 s and 173.4 CPU minutes (user time of `time bash .ci/run`) on this machine's 8 cores, and passed: SIGNOFF PASS for vref, vref_core and vref_ota, with every planted fault caught. The CPU time meets its budget of 200 minutes, and the wall time misses its 30 minutes by 9 s. The dropout runs start about 750 s into the rows, after every locked row's runs, and end last. A shorter dropout deck (its 22 us of start-up before the dropout) is the next step. The run before it, of commit 7ab8aaf, took 28 min 43 s and 157.8 CPU minutes and failed, because under KLU the tempco deck's operating point did not converge at tt and fast. Commit 1775107 put the tempco deck back on the default solver.
+The latest whole `.ci/run`, on a clean clone of commit __CI_COMMIT__ with an empty HOME and the machine to itself, took __CI_WALL__ and __CI_CPU__ CPU minutes (user time of `time bash .ci/run`) on this machine's 8 cores, against a budget of 30 minutes and 200 CPU minutes, and passed: SIGNOFF PASS for vref, vref_core and vref_ota, with every planted fault caught. __CI_VERDICT__
 
-The whole of `.ci/run` on a clean clone of commit e216603 with an empty HOME took 37 min 9 s and 196 CPU minutes (user time of `time bash .ci/run`) on this machine's 8 cores, against a budget of 30 minutes and 200 CPU minutes. Another simulation job shared the machine during part of that run. A second `.ci/run` of commit db8542b, the same design with the benches listed in another order, took 36 min 41 s and 203.5 CPU minutes with the machine to itself, so the CPU time is at its budget too. `signoff run signoff/vref.toml` spent 2,034 s on the rows and 147 s on the planted circuit fault, and the two block configurations took under a minute together. The wall time misses its budget because of the dropout bench: 76 us of the whole macro with the sequencer as kit cells at transistor level, 740 to 790 CPU seconds a corner when run alone, and it starts late in the run. signoff starts the runs in the order of the rows, locked rows first, so the dropout runs began 16 to 18 minutes into the rows and ended last. Moving the bench up in `signoff/vref.toml` did not change that order. The next step is a shorter dropout deck (its 22 us of start-up before the dropout is the part to save). The previous state of the design took 36 minutes and 230 CPU minutes.
+Where the time goes, from that run: the build takes under a minute, with the sequencer's place and route beside the rest; the measurement tests and the two drawn blocks' configurations run beside the macro's sign-off. `signoff run signoff/vref.toml` starts its runs in the order of the rows, locked rows first, so the three dropout runs (74.5 us of the whole macro with the sequencer as kit cells at transistor level, 11 to 13 minutes each with the machine full) start about 14 minutes into the rows and end last, and the planted faults run after them.
 
-A looser tolerance was tried to save time, with a whole sign-off run of the same schematics at each setting. With `reltol=1e-3` ngspice stopped with "timestep too small" in the Q1 diodes at about 2.14 us in the startup runs at tt, in 11 of the 30 mismatch samples and in every tempco run. With `reltol=5e-4` every figure agreed with those at `reltol=1e-4` within a tenth of its margin (the largest shift was 0.32 ppm/C of tempco at tt), but the biasstart run at tt and the line run at slow stopped the same way. The decks therefore keep `reltol=1e-4`.
+Earlier runs, each on a clean clone with an empty HOME:
 
-One startup run at tt (31 us of the whole macro) takes about 100 CPU seconds with the core and the OTA extracted, against 80 s on the schematics, and one supply run (28 us, the sequencer as 18 kit cells at transistor level) about 14 CPU minutes. Most of the time goes into evaluating the PSP transistor models.
+| Commit | Wall | CPU | Result | What changed before it |
+|---|---|---|---|---|
+| 26322e7 | 30 min 57 s | 182.3 min | SIGNOFF FAIL: the model bench stopped under the planted fault `q1_feed_on_q8` (a fit gave a negative node capacitance), so the fault was not caught | model with diode nodes; the build, tests and block configurations beside the rest |
+| 61fbd85 | 33 min 51 s | 170.6 min | passed; another simulation job shared the machine | the build's place and route and the block configurations beside the rest |
+| 1775107 | 30 min 9 s | 173.4 min | passed | the tempco deck back on the default solver |
+| 7ab8aaf | 28 min 43 s | 157.8 min | SIGNOFF FAIL: under KLU the tempco deck's operating point did not converge at tt and fast | KLU in the dropout, powerup, supply, shutdown and tempco decks |
+| db8542b | 36 min 41 s | 203.5 min | passed | the benches listed in another order, which did not change the order of the runs |
+| e216603 | 37 min 9 s | 196 min | passed; another simulation job shared part of the run | the core and the OTA extracted |
+
+What was tried to save time and dropped, each with the run that showed it:
+
+- A looser tolerance for every deck, with a whole sign-off run of the schematics at each setting. With `reltol=1e-3` ngspice stopped with "timestep too small" in the Q1 diodes at about 2.14 us in the startup runs at tt, in 11 of the 30 mismatch samples and in every tempco run. With `reltol=5e-4` every figure agreed with those at `reltol=1e-4` within a tenth of its margin (the largest shift was 0.32 ppm/C of tempco at tt), but the biasstart run at tt and the line run at slow stopped the same way.
+- `reltol=5e-4` in the startup deck alone, on the extracted core and OTA (`signoff sim signoff/vref.toml startup -j 8` on a copy): the corners agreed with `reltol=1e-4` within 0.02 mV, but 2 of the 30 mismatch samples stopped with "timestep too small" at the power gating.
+- Shorter records, the startup deck to 27 us and the tempco and line decks to 24 us (`signoff sim signoff/vref.toml startup tempco line --corner tt,slow,fast --samples 0` on a copy): at the slow corner VREF still moves over the cycles after READY, so the ripple read 2.35 mV (against 0.93 mV) and the temperature coefficient 35.4 ppm/C (against 24.3).
+- In the dropout deck, no `chgtol=1e-16` or `reltol=5e-4`: runs stopped with "timestep too small" (bench notes, section Supply dropout bench).
+- KLU in the startup, tempco, line and loopgain decks: their operating points failed at some corners and samples (bench notes, section Sparse solver).
+- Oversubscribing the cores (`-j` above 8): a list-scheduling estimate from the run times of commit 26322e7 gave no gain.
+
+One startup run at tt (31 us of the whole macro) takes about 110 s of wall time with the machine full, and one supply run (28 us, the sequencer as routed kit cells at transistor level) about 7 minutes. Most of the time goes into evaluating the PSP transistor models.
 
 ## Repository
 
@@ -180,5 +198,5 @@ One startup run at tt (31 us of the whole macro) takes about 100 CPU seconds wit
 | `tests/` | pytest tests of the measurement code, with planted faults in `tests/faults/` |
 | `layout/` | the KLayout scripts that draw `vref_core` and `vref_ota` into `build/gds/`, and the script that pictures a layout |
 | `flow/` | the sequencer's build (`build_seq.sh`), its place and route by the stock OpenROAD flow (`pnr_seq.sh`, `pnr/`), and the logic bench's script |
-| `signoff/` | the sign-off configurations (the macro, and the two drawn blocks), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the macro, its supply events, and the two drawn blocks), the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table, notes of each block with the design failures met, the model sweeps, and the curves and layout pictures |

@@ -47,7 +47,7 @@ The corners are tt (typical devices, 1.2 V, 27 C), slow (ss devices, worst-case 
 
 **Keep CLK running while EN is high.** The macro does not watch its clock. If CLK stops, the sequencer stops in whatever phase it was in, READY stays high, and VREF is held on the hold capacitor and the load (about 4 pF) against leakage alone. The model's leakage term, fitted over one 4 us cycle with the clock running, puts that drift at about 0.4 mV/ms at tt, 1.9 mV/ms at the fast corner and 0.02 mV/ms at the slow corner, so VREF would leave its 0.5 % band after about 8 ms at tt and 1.7 ms at the fast corner. This is an estimate: no run here stops the clock, and a clock stopped in the hold phase leaves VREF on the OTA, whose summing node then leaks instead. To stop the clock, clear EN first.
 
-**VDD drops.** READY follows VDD down and goes low. The dropout bench takes VDD to 0 V for 5 us with EN high, the enable latch set, the synchroniser released and ready_raw high, and ramps it back in 10 us. While VDD climbs back through its lower half, READY can follow VDD, because the logic cannot drive it low there: up to 0.65 V at the slow corner, 0.55 V at tt and 0.11 V at the fast corner in that bench. The brown-out detector then clears the latch, the macro starts again, and READY rises only after VREF is back within 0.5 %: 8.5 us after it at worst (slow). Qualify READY with VDD in its range.
+**VDD drops.** READY follows VDD down and goes low. The dropout bench takes VDD to 0 V for 5 us with EN high, the enable latch set, the synchroniser released and ready_raw high, and ramps it back in 10 us. While VDD climbs back through its lower half, READY can follow VDD, because the logic cannot drive it low there: up to 0.65 V at the slow corner, 0.55 V at tt and 0.11 V at the fast corner in that bench. The brown-out detector then clears the latch, the macro starts again, and READY rises only after VREF is back within 0.5 %: 5.9 us after it at worst (slow). That margin moves with the clock's phase when the supply returns, by up to a cycle of VREF's settling at the slow corner; two phases were run (5.9 us and 8.5 us). Qualify READY with VDD in its range.
 
 **VDD comes up with EN low.** For the first 10 us to 20 us after VDD comes up, the power-on reset draws 70 nA to 310 nA, and a few microamperes for about 2 us when it releases (shutdown bench, 2 us averages; power-gating notes). After that the macro is at rest: 1.9 nA at the fast corner, 0.02 nA at tt, and below 12 nA at the slow corner, where the current is still falling at the end of the 30 us record.
 

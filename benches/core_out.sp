@@ -17,11 +17,12 @@ xbc2 pc vbc VDDA VDDA sg13_lv_pmos w=0.5u l=30u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xbc1 vbc vbc pc VDDA sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Phases, 4 us cycle, through 1 kOhm with 5 ns edges
-* ph1 falls 10 ns before ph2 rises and rises 10 ns after ph2 falls, so the
-* bench never drives both high. The run starts in reset.
-vph1 ph1_src 0 PULSE({vdd} 0 1.485u 5n 5n 2.5u 4u)
+* As the sequencer gives them: reset for 1 us, amplify for 3 us. ph1 falls 10 ns
+* before ph2 rises and rises 10 ns after ph2 falls, so the bench never drives
+* both high. The run starts in reset.
+vph1 ph1_src 0 PULSE({vdd} 0 0.985u 5n 5n 3u 4u)
 rph1 ph1_src ph1 1k
-vph2 ph2_src 0 PULSE(0 {vdd} 1.5u 5n 5n 2.475u 4u)
+vph2 ph2_src 0 PULSE(0 {vdd} 1u 5n 5n 2.975u 4u)
 rph2 ph2_src ph2 1k
 vboost boost_src 0 0
 rboost boost_src boost 1k
@@ -36,7 +37,7 @@ tran 10n 12u
 
 * End of the third amplify phase and of the third reset
 meas tran out_v find v(out) at=11.95u
-meas tran reset_v find v(out) at=9.45u
+meas tran reset_v find v(out) at=8.95u
 meas tran inp_v find v(inp) at=11.95u
 meas tran vbe1_v find v(xcore.d1) at=11.95u
 meas tran vbe8_v find v(xcore.d8) at=11.95u

@@ -115,7 +115,7 @@ The macro, as it first met every row on its schematics at tt, slow and fast, was
    * - LR7
      - CI took 36 minutes and 230 CPU minutes on 8 cores, which a 2-core machine could not finish inside its limit.
      - Blocks CI on a smaller machine
-     - Not met yet. The whole of ``.ci/run`` takes 196 to 204 CPU minutes against a budget of 200, and 37 minutes on 8 cores against 30, because the three dropout runs (76 us with the gate-level sequencer) start late and end last. A shorter dropout deck is the next step. A looser tolerance was tried and rejected, because ngspice stopped with "timestep too small" at reltol 5e-4 and 1e-3.
+     - The sequencer's place and route, the measurement tests and the drawn blocks' configurations run beside the rest; KLU in the four decks whose operating points converge with it; the model bench runs its whole macro beside its block runs, and a fit-only bench serves the model's row at typical, at which the planted fault is aimed; the C_B fault is caught by the core's short bench; the supply ramp and dropout benches have a configuration of their own (``signoff/vref_supply.toml``), which starts at once beside the macro's. Looser tolerances, shorter records and KLU elsewhere were tried and rejected (README, section Simulation time). __LR7_FIGURES__
      - The recorded time of the whole of ``.ci/run`` in the README
    * - LR8
      - The block notes quoted figures from decks that were not in the project.

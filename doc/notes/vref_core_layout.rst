@@ -64,16 +64,16 @@ out       Metal2      left end of its channel track
 Verification
 ------------
 
-``signoff run signoff/vref_core.toml -j 2`` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and the row ``core_out`` on the extracted netlist. Its bench ``benches/core_out.sp`` closes the core with ``vref_ota`` (its schematic). The biases come from current sources into diode-connected kit devices (250 nA for ``vbp`` and ``vbn``, 80 nA into the triode-and-cascode replica for ``vbc``). The phases have a 4 us cycle with 10 ns between them, fed through 1 kOhm with 5 ns edges. The figure is the OTA output at the end of the third amplify phase. This is the core deck with ideal bias currents.
+``signoff run signoff/vref_core.toml -j 2`` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and the row ``core_out`` on the extracted netlist. Its bench ``benches/core_out.sp`` closes the core with ``vref_ota`` (its schematic). The biases come from current sources into diode-connected kit devices (250 nA for ``vbp`` and ``vbn``, 80 nA into the triode-and-cascode replica for ``vbc``). The phases have a 4 us cycle, a 1 us reset and a 3 us amplify phase as the sequencer gives them, with 10 ns between them, fed through 1 kOhm with 5 ns edges. The figure is the OTA output at the end of the third amplify phase. This is the core deck with ideal bias currents.
 
 =====================  ============  ============  ============
 Figure                 tt            slow          fast
 =====================  ============  ============  ============
-core_out, extracted    619.06 mV     625.63 mV     609.06 mV
-core_out, schematic    620.29 mV     625.89 mV     611.80 mV
+core_out, extracted    618.80 mV     625.21 mV     608.82 mV
+core_out, schematic    620.20 mV     625.77 mV     611.65 mV
 =====================  ============  ============  ============
 
-The schematic figures come from ``signoff sim signoff/vref_core.toml core --corner CORNER --schematic``. The row holds between 600 mV and 640 mV. DRC reports no errors, LVS matches 205 devices and 9 ports, and the extraction holds 1231 fF of wiring capacitance.
+The figures come from ``signoff sim signoff/vref_core.toml core --corner tt,slow,fast --samples 0``, with and without ``--schematic``. Until commit 3a04c58 the deck still drove the first phase plan (a 1.5 us reset and a 2.5 us amplify phase), which gave 619.06, 625.63 and 609.06 mV extracted; the sequencer had moved to a 1 us reset when the amplify phase was started a clock before the hold (core notes, ripple at the slow corner). The row holds between 600 mV and 640 mV. DRC reports no errors, LVS matches 205 devices and 9 ports, and the extraction holds 1231 fF of wiring capacitance.
 
 The coupling from N in the extracted netlist is listed below. It comes from ``signoff extract signoff/vref_core.toml vref_core``.
 

@@ -54,7 +54,7 @@ The drawn blocks pass their own configurations (`signoff run signoff/vref_core.t
 
 | Block | Size | Wiring capacitance | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| vref_core | 200.6 um x 102.1 um | 1231 fF | OTA output after three cycles, 600 to 640 mV | 619.1 mV | 625.6 mV | 609.1 mV |
+| vref_core | 200.6 um x 102.1 um | 1231 fF | OTA output after three cycles, 600 to 640 mV | 618.8 mV | 625.2 mV | 608.8 mV |
 | vref_ota | 126.3 um x 32.4 um | 196 fF | open-loop gain, at least 55 dB | 65.9 dB | 66.2 dB | 64.6 dB |
 | | | | open-loop gain with boost high, at least 55 dB | 61.7 dB | 62.1 dB | 61.1 dB |
 

@@ -101,7 +101,7 @@ The macro, as it first met every row on its schematics at tt, slow and fast, was
      - After a short dropout the power-on reset did not fire, so the latch, the synchroniser and ready_raw could return in their set state and raise READY with VREF wrong. The dropout bench gave READY 7.0 us before VREF settled at tt.
      - A mode may misbehave (false READY)
      - A brown-out detector with hysteresis and no static current sits beside the timer. It empties the timer, so a returning supply gets a full reset, and the charge left on the timer capacitor returns it active after a collapse (power-gating notes, section Power-on reset).
-     - Row ``dropout_ready`` (dropout bench: the macro runs with READY high, VDD drops to 0 V for 5 us, and the latches and the gate-level sequencer keep their set state as charge)
+     - Row ``dropout_ready`` of ``signoff/vref_supply.toml`` (dropout bench: the macro runs with READY high, VDD drops to 0 V for 5 us, and the latches and the gate-level sequencer keep their set state as charge); 5.92 us of margin at slow
    * - LR5
      - ready_error_pct was printed but held by no row.
      - A figure can mislead
@@ -115,7 +115,7 @@ The macro, as it first met every row on its schematics at tt, slow and fast, was
    * - LR7
      - CI took 36 minutes and 230 CPU minutes on 8 cores, which a 2-core machine could not finish inside its limit.
      - Blocks CI on a smaller machine
-     - The sequencer's place and route, the measurement tests and the drawn blocks' configurations run beside the rest; KLU in the four decks whose operating points converge with it; the model bench runs its whole macro beside its block runs, and a fit-only bench serves the model's row at typical, at which the planted fault is aimed; the C_B fault is caught by the core's short bench; the supply ramp and dropout benches have a configuration of their own (``signoff/vref_supply.toml``), which starts at once beside the macro's. Looser tolerances, shorter records and KLU elsewhere were tried and rejected (README, section Simulation time). __LR7_FIGURES__
+     - The sequencer's place and route, the measurement tests and the drawn blocks' configurations run beside the rest; KLU in the four decks whose operating points converge with it; the model bench runs its whole macro beside its block runs, and a fit-only bench serves the model's row at typical, at which the planted fault is aimed; the C_B fault is caught by the core's short bench; the supply ramp and dropout benches have a configuration of their own (``signoff/vref_supply.toml``), which starts at once beside the macro's. Looser tolerances, shorter records and KLU elsewhere were tried and rejected (README, section Simulation time). Met: the whole of ``.ci/run`` on a clean clone of commit 02c96d4 took 24 min 52.8 s and 172.7 CPU minutes on 8 cores (README, section Simulation time).
      - The recorded time of the whole of ``.ci/run`` in the README
    * - LR8
      - The block notes quoted figures from decks that were not in the project.
@@ -131,4 +131,4 @@ The macro, as it first met every row on its schematics at tt, slow and fast, was
      - The binding rows are specified on extracted transistors, but the whole-macro benches simulated the schematics. 5 fF of wiring from N to a bottom plate can move VREF by several millivolts.
      - Blocks every binding row
      - ``vref_core`` and ``vref_ota`` are drawn, and every whole-macro bench simulates their extracted netlists with parasitic capacitance.
-     - Every row of ``signoff/vref.toml``, with ``[[cell]]`` layout keys for both blocks
+     - Every row of ``signoff/vref.toml`` and ``signoff/vref_supply.toml``, with ``[[cell]]`` layout keys for both blocks

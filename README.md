@@ -17,7 +17,7 @@ baobab-vref is a duty-cycled 620 mV reference macro for the always-on domain of 
 
 ## Results
 
-The figures come from the `.ci/run` of commit __CI_COMMIT__ on a clean clone with an empty HOME. Its `signoff run` of `signoff/vref.toml` and of `signoff/vref_supply.toml` (the supply ramp and dropout benches, in a configuration of their own so that CI runs them beside the rest) simulated every whole-macro bench with `vref_core` and `vref_ota` taken from their extracted layouts (Magic, capacitance only) and the other three analog blocks from their schematics, which are not drawn, so signoff labels each analog row "met on the schematic". Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones. The datasheet (`doc/datasheet.md`) gives every row with the source of each figure.
+The figures come from the `.ci/run` of commit 02c96d4 on a clean clone with an empty HOME. Its `signoff run` of `signoff/vref.toml` and of `signoff/vref_supply.toml` (the supply ramp and dropout benches, in a configuration of their own so that CI runs them beside the rest) simulated every whole-macro bench with `vref_core` and `vref_ota` taken from their extracted layouts (Magic, capacitance only) and the other three analog blocks from their schematics, which are not drawn, so signoff labels each analog row "met on the schematic". Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones. The datasheet (`doc/datasheet.md`) gives every row with the source of each figure.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -158,15 +158,17 @@ The project needs the `signoff` command. CI builds everything from source and ru
 
 ## Simulation time
 
-The latest whole `.ci/run`, on a clean clone of commit __CI_COMMIT__ with an empty HOME and the machine to itself, took __CI_WALL__ and __CI_CPU__ CPU minutes (user time of `time bash .ci/run`) on this machine's 8 cores, against a budget of 30 minutes and 200 CPU minutes, and passed: SIGNOFF PASS for vref, vref_core and vref_ota, with every planted fault caught. __CI_VERDICT__
+The latest whole `.ci/run`, on a clean clone of commit 02c96d4 with an empty HOME and the machine to itself, took 24 min 52.8 s and 172.7 CPU minutes (user time of `time bash .ci/run`) on this machine's 8 cores, against a budget of 30 minutes and 200 CPU minutes, and passed: SIGNOFF PASS for vref, vref_supply, vref_core and vref_ota, with every planted fault caught. Both figures are within their budgets. On a machine of 2 cores the CPU time alone would take about 86 minutes, inside CI's limit of 120.
 
-Where the time goes, from that run: the build takes under a minute, with the sequencer's place and route beside the rest; the measurement tests and the two drawn blocks' configurations run beside the macro's sign-off. `signoff run signoff/vref.toml` starts its runs in the order of the rows, locked rows first, so the three dropout runs (74.5 us of the whole macro with the sequencer as kit cells at transistor level, 11 to 13 minutes each with the machine full) start about 14 minutes into the rows and end last, and the planted faults run after them.
+Where the time goes, from that run: the build takes about a minute, with the sequencer's place and route beside the rest. The measurement tests and the configurations other than the macro's run beside `signoff run signoff/vref.toml`, whose rows took 1,378 s and whose planted faults 70 s after them. `signoff/vref_supply.toml` holds the three dropout runs (74.5 us of the whole macro with the sequencer as kit cells at transistor level, the longest runs of all) and the three power-up runs, and took 997 s; in the macro's configuration the dropout runs had started only after every run of the locked rows, about 14 minutes in, and ended last.
 
 Earlier runs, each on a clean clone with an empty HOME:
 
 | Commit | Wall | CPU | Result | What changed before it |
 |---|---|---|---|---|
-| 26322e7 | 30 min 57 s | 182.3 min | SIGNOFF FAIL: the model bench stopped under the planted fault `q1_feed_on_q8` (a fit gave a negative node capacitance), so the fault was not caught | model with diode nodes; the build, tests and block configurations beside the rest |
+| 3a04c58 | stopped after about 4 minutes | | not a result: stopped when the core bench's phases were changed | the supply ramp and dropout in a configuration of their own |
+| 2cff30d | 29 min 59.6 s | 187.3 min | passed | the fault judged by a fit-only model bench, the C_B fault on the core's bench, the dropout from 20.5 us, the 30 us shutdown record, the tests beside the sign-off |
+| 26322e7 | 30 min 57 s | 182.3 min | SIGNOFF FAIL: the model bench stopped under the planted fault `q1_feed_on_q8` (a fit gave a negative node capacitance), so the fault was not caught | the model with diode nodes, its bench's whole macro beside its block runs |
 | 61fbd85 | 33 min 51 s | 170.6 min | passed; another simulation job shared the machine | the build's place and route and the block configurations beside the rest |
 | 1775107 | 30 min 9 s | 173.4 min | passed | the tempco deck back on the default solver |
 | 7ab8aaf | 28 min 43 s | 157.8 min | SIGNOFF FAIL: under KLU the tempco deck's operating point did not converge at tt and fast | KLU in the dropout, powerup, supply, shutdown and tempco decks |
@@ -180,7 +182,7 @@ What was tried to save time and dropped, each with the run that showed it:
 - Shorter records, the startup deck to 27 us and the tempco and line decks to 24 us (`signoff sim signoff/vref.toml startup tempco line --corner tt,slow,fast --samples 0` on a copy): at the slow corner VREF still moves over the cycles after READY, so the ripple read 2.35 mV (against 0.93 mV) and the temperature coefficient 35.4 ppm/C (against 24.3).
 - In the dropout deck, no `chgtol=1e-16` or `reltol=5e-4`: runs stopped with "timestep too small" (bench notes, section Supply dropout bench).
 - KLU in the startup, tempco, line and loopgain decks: their operating points failed at some corners and samples (bench notes, section Sparse solver).
-- Oversubscribing the cores (`-j` above 8): a list-scheduling estimate from the run times of commit 26322e7 gave no gain.
+- Oversubscribing the cores (`-j` above 8): a list-scheduling estimate from the run times of commit 26322e7 gave no gain, so the runs were moved instead.
 
 One startup run at tt (31 us of the whole macro) takes about 110 s of wall time with the machine full, and one supply run (28 us, the sequencer as routed kit cells at transistor level) about 7 minutes. Most of the time goes into evaluating the PSP transistor models.
 

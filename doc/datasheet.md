@@ -6,7 +6,20 @@ Duty-cycled 620 mV switched-capacitor bandgap reference for an always-on domain,
 
 baobab-vref gives a 620 mV reference voltage (VREF) and a flag (READY) that says when VREF may be used. It is meant for a processor that powers the reference down between housekeeping samples: it draws 1.9 nA when off and at rest (fast corner, 85 C) and settles within 0.5 % in at most 13.3 us from EN.
 
-Two npn13G2 diode stacks give VBE (Q1, eight units fed by six bias units) and delta-VBE (Q8, 64 units fed by two bias units). A common-centroid array of cap_cmim units scales and sums them once per 4 us cycle of the 1 MHz clock,
+| Figure | Value |
+|---|---|
+| VREF | 618.6 mV at tt, 616.1 mV to 620.9 mV over the corners |
+| Sigma of VREF from mismatch, tt | 4.07 mV |
+| Temperature coefficient, 0 C to 85 C | 0.9 ppm/C at tt, 24.3 ppm/C at worst (slow) |
+| Ripple, peak to peak | 1.22 mV at worst (fast) |
+| Line regulation | 5.97 mV/V at worst (tt) |
+| Start-up to within 0.5 % | 13.3 us at worst (slow) |
+| Supply current, enabled, tt | 7.38 uA |
+| Supply current, off, fast | 1.9 nA |
+
+These are whole-macro figures, with the core and the OTA extracted, from the CI run of commit 02c96d4 (Electrical characteristics gives each row with its source).
+
+Two npn13G2 diodes give VBE (Q1, eight units fed by six bias units) and, against Q8 (64 units fed by two bias units), delta-VBE. A common-centroid array of cap_cmim units scales and sums them once per 4 us cycle of the 1 MHz clock,
 
     VREF = (1 - C_A / C_F) VBE1 + (C_B / C_F) dVBE,   C_F : C_A : C_B = 16 : 6.5 : 48 units,
 
@@ -41,13 +54,13 @@ The corners are tt (typical devices, 1.2 V, 27 C), slow (ss devices, worst-case 
 - EN rises: the enable latch sets at the next falling CLK edge, the headers bring VDDA within 5 % of VDD in at most 0.55 us, and the bias cell starts within 4.0 us.
 - The first three cycles (12 us) run with the OTA boosted. VREF is within 0.5 % of its final value 8.8 us, 13.3 us and 5.8 us after EN (tt, slow and fast).
 - READY rises 18.5 us after EN at every corner (a fixed count of cycles), when VREF is within 0.34 % of its final value at worst.
-- EN falls: the latch clears at once, the headers open and READY falls. VREF is no longer driven and decays from its held value.
+- EN falls: the latch clears at once, the headers open and READY falls. VREF is no longer driven; no bench follows it after EN falls, so treat it as invalid until READY rises again.
 
 ## Conditions of use
 
-**Keep CLK running while EN is high.** The macro does not watch its clock. If CLK stops, the sequencer stops in whatever phase it was in, READY stays high, and VREF is held on the hold capacitor and the load (about 4 pF) against leakage alone. The model's leakage term, fitted over one 4 us cycle with the clock running, puts that drift at about 0.4 mV/ms at tt, 1.9 mV/ms at the fast corner and 0.02 mV/ms at the slow corner, so VREF would leave its 0.5 % band after about 8 ms at tt and 1.7 ms at the fast corner. This is an estimate: no run here stops the clock, and a clock stopped in the hold phase leaves VREF on the OTA, whose summing node then leaks instead. To stop the clock, clear EN first.
+**Keep CLK running while EN is high.** The macro does not watch its clock. If CLK stops, the sequencer stops in whatever phase it was in, READY stays high, and VREF is held on the hold capacitor and the load (about 4 pF) against leakage alone. The model's leakage term, fitted at each corner over one 4 us cycle with the clock running (the model bench's parameters in the CI run named below), puts that drift at about 0.4 mV/ms at tt, 1.9 mV/ms at the fast corner and 0.02 mV/ms at the slow corner, so VREF would leave its 0.5 % band after about 8 ms at tt and 1.7 ms at the fast corner. This is an estimate: no run here stops the clock, and a clock stopped in the hold phase leaves VREF on the OTA, whose summing node then leaks instead. To stop the clock, clear EN first.
 
-**VDD drops.** READY follows VDD down and goes low. The dropout bench takes VDD to 0 V for 5 us with EN high, the enable latch set, the synchroniser released and ready_raw high, and ramps it back in 10 us. While VDD climbs back through its lower half, READY can follow VDD, because the logic cannot drive it low there: up to 0.65 V at the slow corner, 0.55 V at tt and 0.11 V at the fast corner in that bench. The brown-out detector then clears the latch, the macro starts again, and READY rises only after VREF is back within 0.5 %: 5.9 us after it at worst (slow). That margin moves with the clock's phase when the supply returns, by up to a cycle of VREF's settling at the slow corner; two phases were run (5.9 us and 8.5 us). Qualify READY with VDD in its range.
+**VDD drops.** READY follows VDD down and goes low. The dropout bench takes VDD to 0 V for 5 us with EN high, the enable latch set, the synchroniser released and ready_raw high, and ramps it back in 10 us. While VDD climbs back through its lower half, READY can follow VDD, because the logic cannot drive it low there: up to 0.68 V at the slow corner, 0.55 V at tt and 0.12 V at the fast corner in that bench. The brown-out detector then clears the latch, the macro starts again, and READY rises only after VREF is back within 0.5 %: 5.9 us after it at worst (slow). That margin moves with the clock's phase when the supply returns, by up to a cycle of VREF's settling at the slow corner; two phases were run (5.9 us and 8.5 us). Qualify READY with VDD in its range.
 
 **VDD comes up with EN low.** For the first 10 us to 20 us after VDD comes up, the power-on reset draws 70 nA to 310 nA, and a few microamperes for about 2 us when it releases (shutdown bench, 2 us averages; power-gating notes). After that the macro is at rest: 1.9 nA at the fast corner, 0.02 nA at tt, and below 12 nA at the slow corner, where the current is still falling at the end of the 30 us record.
 
@@ -59,9 +72,9 @@ The corners are tt (typical devices, 1.2 V, 27 C), slow (ss devices, worst-case 
 
 ## Electrical characteristics
 
-Each row below is a row of `signoff/vref.toml` (the macro) or of the configurations of the two drawn blocks, with the worst figure at each corner where it applies. The source column says what each figure was simulated on. In every whole-macro bench the switched-capacitor core and the OTA are their extracted layouts (Magic, with capacitance to substrate and between nets), while the bias cell, the power gating and the hold stage are schematics with estimated wire loads, because they are not drawn. `signoff` therefore labels these rows "met on the schematic".
+Each row below is a row of `signoff/vref.toml` (the macro), of `signoff/vref_supply.toml` (the macro's supply events) or of the configurations of the two drawn blocks, with the worst figure at each corner where it applies. The source column says what each figure was simulated on. In every whole-macro bench the switched-capacitor core and the OTA are their extracted layouts (Magic, with capacitance to substrate and between nets), while the bias cell, the power gating and the hold stage are schematics with estimated wire loads, because they are not drawn. `signoff` therefore labels these rows "met on the schematic".
 
-<!-- ROWS_BEGIN: generated by make datasheet-rows (doc/datasheet_rows.py) from the CI run of commit 61fbd85 -->
+<!-- ROWS_BEGIN: generated by make datasheet-rows (doc/datasheet_rows.py) from the CI run of commit 02c96d4 -->
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -71,7 +84,7 @@ Each row below is a row of `signoff/vref.toml` (the macro) or of the configurati
 | Clock ripple on VREF, peak to peak | at most 2 mV | 0.9261 | 0.9345 | 1.219 | extracted core and OTA, RTL sequencer |
 | Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 5.972 | 4.613 | 3.622 | extracted core and OTA, RTL sequencer |
 | Enabled supply current after READY, sequencer and clock drivers included | at most 8 uA | 7.381 |  |  | extracted core and OTA, routed sequencer |
-| Power-down current of the whole macro, logic included | at most 100 nA |  |  | 13.66 | extracted core and OTA, routed sequencer |
+| Power-down current of the whole macro, logic included | at most 100 nA |  |  | 1.884 | extracted core and OTA, routed sequencer |
 | Start-up, stretch goal | at most 10 us | 8.762 | 13.32 (missed) | 5.815 | extracted core and OTA, RTL sequencer |
 | Temperature coefficient, stretch goal | at most 40 ppm/C | 0.8734 | 24.35 | 3.192 | extracted core and OTA, RTL sequencer |
 | Settled VREF at typical | 614 to 626 mV | 618.6 |  |  | extracted core and OTA, RTL sequencer |
@@ -80,13 +93,11 @@ Each row below is a row of `signoff/vref.toml` (the macro) or of the configurati
 | OTA phase margin in the amplify phase, with its switched load | at least 55 deg | 84.92 | 88.92 | 80.42 | extracted core and OTA, schematic bias and hold stage |
 | OTA phase margin in the hold phase, with its switched load | at least 55 deg | 103.2 | 106.4 | 98.56 | extracted core and OTA, schematic bias and hold stage |
 | PTAT bias cell start-up to 1% of its final current | at most 5 us | 3.998 | 3.797 | 3.917 | schematic bias cell and power gating |
-| Real-number model against extracted VREF | at most 2 mV | 0.5628 | 0.1058 | 0.138 | model against extracted core and OTA |
+| Real-number model against extracted VREF | at most 2 mV | 0.4987 | 0.7516 | 0.0993 | model against extracted core and OTA |
 | Sequencer self-checking bench and reset test, failures | at most 0 | 0 |  |  | RTL |
 | Sequencer setup slack at the slow corner, 5% derate | at least 0 ns | 99.25 |  |  | routed sequencer |
 | Sequencer hold slack at the fast corner, 5% derate | at least 0 ns | 0.0981 |  |  | routed sequencer |
 | Sequencer routing violations | at most 0 | 0 |  |  | routed sequencer |
-| READY rises only after VREF is within 0.5%, after VDD drops to 0 V for 5 us with EN high | at least 0 us | 9.973 | 8.518 | 12.8 | extracted core and OTA, synthesised sequencer |
-| READY rises only after VREF is within 0.5%, with VDD ramped in 10 us and EN high | at least 0 us | 9.741 | 2.006 | 12.69 | extracted core and OTA, RTL sequencer |
 | OTA phase margin in the reset phase with boost high, with its switched load | at least 55 deg | 68.66 | 75.13 | 64.07 | extracted core and OTA, schematic bias and hold stage |
 | OTA phase margin in the amplify phase with boost high, with its switched load | at least 55 deg | 65.28 | 72.44 | 60.34 | extracted core and OTA, schematic bias and hold stage |
 | OTA phase margin in the hold phase with boost high, with its switched load | at least 55 deg | 119 | 123.2 | 109 | extracted core and OTA, schematic bias and hold stage |
@@ -95,11 +106,13 @@ Each row below is a row of `signoff/vref.toml` (the macro) or of the configurati
 | VREF error against its final value when READY rises | -0.5 to 0.5 % | -0.04625 | -0.3401 | 0.04579 | extracted core and OTA, RTL sequencer |
 | Clock ripple on VREF at slow process, top of the supply and temperature ranges (1.32 V, 85 C) | at most 2 mV |  | 1.019 |  | extracted core and OTA, RTL sequencer |
 | Start-up at fast process, bottom of the supply and temperature ranges (1.08 V, 0 C) | at most 20 us |  |  | 8.531 | extracted core and OTA, RTL sequencer |
-| Box-method temperature coefficient of the model's VREF, 0 to 85 C in 1 C steps, parameters from the corner's block runs | at most 80 ppm/C | 48.94 | 18.75 | 8.452 | model |
-| Settled VREF of the model at typical, parameters from the typical block runs | 614 to 626 mV | 619.2 |  |  | model |
-| OTA output at the end of the third amplify phase, core with ideal bias currents | 600 to 640 mV | 619.1 | 625.6 | 609.1 | extracted core, schematic OTA |
+| Box-method temperature coefficient of the model's VREF, 0 to 85 C in 1 C steps, parameters from the corner's block runs | at most 80 ppm/C | 9.25 | 24.99 | 7.14 | model |
+| Settled VREF of the model at typical, parameters from the typical block runs | 614 to 626 mV | 619.1 |  |  | model |
+| OTA output at the end of the third amplify phase, core with ideal bias currents | 600 to 640 mV | 618.8 | 625.2 | 608.8 | extracted core, schematic OTA |
 | Open-loop DC gain into 4 pF of cap_cmim, biased by the bias cell, boost low | at least 55 dB | 65.86 | 66.16 | 64.59 | extracted OTA, schematic bias cell |
 | Open-loop DC gain with boost high | at least 55 dB | 61.69 | 62.06 | 61.11 | extracted OTA, schematic bias cell |
+| READY rises only after VREF is within 0.5%, after VDD drops to 0 V for 5 us with EN high | at least 0 us | 9.968 | 5.919 | 12.8 | extracted core and OTA, synthesised sequencer |
+| READY rises only after VREF is within 0.5%, with VDD ramped in 10 us and EN high | at least 0 us | 9.741 | 2.006 | 12.69 | extracted core and OTA, RTL sequencer |
 
 <!-- ROWS_END -->
 
@@ -107,7 +120,7 @@ The stretch goals are 10 us of start-up and 40 ppm/C; a stretch row gates nothin
 
 ## Curves
 
-The curves are drawn by `make plots RUN=<run folder> MODEL=doc/model` (`doc/plots.py`) from __CURVES_RUN__, and from the model sweeps in `doc/model/` (`make model-sweeps`).
+The curves are drawn by `make plots RUN=<run folder> MODEL=doc/model` (`doc/plots.py`) from the CI run of commit 02c96d4, and from the model sweeps in `doc/model/` (`make model-sweeps`).
 
 ![Start-up at the three corners](vref_startup.png)
 
@@ -138,6 +151,6 @@ The core's cap_cmim array holds C_F, C_A and C_B in common centroid inside a rin
 - There is no trim. The sigma of VREF over 30 fixed-seed mismatch samples at tt is 4.07 mV, so three sigma is about 12 mV (2 %).
 - Line regulation is 6.0 mV/V at tt on the extracted core and OTA against 0.4 mV/V on their schematics. Its cause in the layout has not been found; the row's 10 mV/V is met at every corner.
 - The bias cell, the power gating, the hold stage and the sequencer are not drawn. Their figures come from their schematics with estimated wire loads (the sequencer from its routed netlist in the supply and shutdown benches), and the macro's area is not given.
-- The clock is not watched (conditions of use above), and READY does not watch VDD below about 0.65 V while it returns.
+- The clock is not watched (conditions of use above), and READY does not watch VDD below about 0.7 V while it returns.
 - The output noise is an estimate, and the figures at the hot end rest on the diode model's extrapolation (conditions of use above).
 - The real-number model agrees with the transistors within 0.75 mV at each corner's own temperature (the row model_agreement allows 2 mV). Over temperature its curve stays within about half a millivolt of the transistor points, which at tt, where the transistors are flat, reads as 9 ppm/C against 0.9 ppm/C. Its start-up at the slow corner (16 us against 13 us) and its ripple are not judged against the transistors (model notes).

@@ -116,7 +116,7 @@ Each row below is a row of `signoff/vref.toml` (the macro), of `signoff/vref_sup
 
 <!-- ROWS_END -->
 
-The stretch goals are 10 us of start-up and 40 ppm/C; a stretch row gates nothing.
+The stretch goals are 10 us of start-up and 40 ppm/C; a stretch row gates nothing. The logic and flow rows run once, with no analog corner, and are listed under tt; the flow times the sequencer against the kit's slow and fast Liberty with a 5 % derate. The output noise has no row (conditions of use).
 
 ## Curves
 
@@ -153,4 +153,4 @@ The core's cap_cmim array holds C_F, C_A and C_B in common centroid inside a rin
 - The bias cell, the power gating, the hold stage and the sequencer are not drawn. Their figures come from their schematics with estimated wire loads (the sequencer from its routed netlist in the supply and shutdown benches), and the macro's area is not given.
 - The clock is not watched (conditions of use above), and READY does not watch VDD below about 0.7 V while it returns.
 - The output noise is an estimate, and the figures at the hot end rest on the diode model's extrapolation (conditions of use above).
-- The real-number model agrees with the transistors within 0.75 mV at each corner's own temperature (the row model_agreement allows 2 mV). Over temperature its curve stays within about half a millivolt of the transistor points, which at tt, where the transistors are flat, reads as 9 ppm/C against 0.9 ppm/C. Its start-up at the slow corner (16 us against 13 us) and its ripple are not judged against the transistors (model notes).
+- The real-number model agrees with the transistors within 0.75 mV at each corner's own temperature (the row model_agreement allows 2 mV). Over temperature its curve keeps the transistors' shape within 1.0 mV of their five points at each corner (0.6 mV at tt, 1.0 mV at slow, 0.1 mV at fast), which at tt, where the transistors are flat, reads as 9 ppm/C against 0.9 ppm/C. Its start-up at the slow corner (16 us against 13 us) and its ripple are not judged against the transistors (model notes).

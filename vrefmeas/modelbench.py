@@ -325,11 +325,13 @@ def parameters(corner):
         (time, idle_run), (time_boost, boost_run) = core(corner, guess - 0.05)
         temperature_runs = other_temperatures.result()
     # The charge on N from the last cycle, whose hold starts within a fraction of a millivolt of the output
-    def sample(run, at_time, scale=time):
-        return {key: float(np.interp(at_time, scale, values)) for key, values in run.items()}
-    reset, amplify = sample(idle_run, LAST + 1.0e-6 - 10e-9), sample(idle_run, LAST + 3.5e-6 - 10e-9)
+    def phase_ends(run, scale):
+        """Every node at the end of the last reset phase and just before the last hold opens."""
+        return tuple({key: float(np.interp(at_time, scale, values)) for key, values in run.items()}
+                     for at_time in (LAST + 1.0e-6 - 10e-9, LAST + 3.5e-6 - 10e-9))
+    reset, amplify = phase_ends(idle_run, time)
     q_reset = fit.reset_charge(c, gain, reset, amplify)
-    reset_b, amplify_b = sample(boost_run, LAST + 1.0e-6 - 10e-9, time_boost), sample(boost_run, LAST + 3.5e-6 - 10e-9, time_boost)
+    reset_b, amplify_b = phase_ends(boost_run, time_boost)
     q_reset_boost = fit.reset_charge(c, gain_boost, reset_b, amplify_b)
 
     # The same solve on the core run at other temperatures, hold started at the expected VREF, so that
@@ -337,8 +339,7 @@ def parameters(corner):
     charges = {corner.temp: q_reset}
     for celsius, (time_t, run_t) in temperature_runs.items():
         gain_t = fit.interpolate_gain(gain_celsius, idle, celsius)
-        charges[celsius] = fit.reset_charge(c, gain_t, sample(run_t, LAST + 1.0e-6 - 10e-9, time_t),
-                                            sample(run_t, LAST + 3.5e-6 - 10e-9, time_t))
+        charges[celsius] = fit.reset_charge(c, gain_t, *phase_ends(run_t, time_t))
     charge_celsius = sorted(charges)
     log("Q_RESET " + ", ".join(f"{charges[t] * 1e15:.2f} fC at {t:g} C" for t in charge_celsius))
 

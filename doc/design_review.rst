@@ -115,7 +115,7 @@ The macro, as it first met every row on its schematics at tt, slow and fast, was
    * - LR7
      - CI took 36 minutes and 230 CPU minutes on 8 cores, which a 2-core machine could not finish inside its limit.
      - Blocks CI on a smaller machine
-     - The sequencer's place and route, the measurement tests and the drawn blocks' configurations run beside the rest; KLU in the four decks whose operating points converge with it; the model bench runs its whole macro beside its block runs, and a fit-only bench serves the model's row at typical, at which the planted fault is aimed; the C_B fault is caught by the core's short bench; the supply ramp and dropout benches have a configuration of their own (``signoff/vref_supply.toml``), which starts at once beside the macro's. Looser tolerances, shorter records and KLU elsewhere were tried and rejected (README, section Simulation time). Met: the whole of ``.ci/run`` on a clean clone of commit 02c96d4 took 24 min 52.8 s and 172.7 CPU minutes on 8 cores, and of commit 1ef0c3f 25 min 41.0 s and 177.6 CPU minutes (README, section Simulation time).
+     - The sequencer's place and route, the measurement tests and the drawn blocks' configurations run beside the rest; KLU in the four decks whose operating points converge with it; the model bench runs its whole macro beside its block runs, and a fit-only bench serves the model's row at typical, at which the planted fault is aimed; the C_B fault is caught by the core's short bench; the supply ramp and dropout benches have a configuration of their own (``signoff/vref_supply.toml``), which starts at once beside the macro's. Looser tolerances, shorter records and KLU elsewhere were tried and rejected (README, section Simulation time). Met: the whole of ``.ci/run`` on a clean clone of commit 02c96d4 took 24 min 52.8 s and 172.7 CPU minutes on 8 cores, of commit 1ef0c3f 25 min 41.0 s and 177.6 CPU minutes, and of commit fce534a 24 min 42.8 s and 173.2 CPU minutes (README, section Simulation time).
      - The recorded time of the whole of ``.ci/run`` in the README
    * - LR8
      - The block notes quoted figures from decks that were not in the project.

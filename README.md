@@ -158,14 +158,15 @@ The project needs the `signoff` command. CI builds everything from source and ru
 
 ## Simulation time
 
-The latest whole `.ci/run`, on a clean clone of commit 1ef0c3f with an empty HOME and the machine to itself, took 25 min 41.0 s and 177.6 CPU minutes (user time of `time bash .ci/run`) on this machine's 8 cores, against a budget of 30 minutes and 200 CPU minutes, and passed: SIGNOFF PASS for vref, vref_supply, vref_core and vref_ota, with every planted fault caught. Both figures are within their budgets. On a machine of 2 cores the CPU time alone would take about 89 minutes, inside CI's limit of 120. The commits after it change the datasheet's and the README's words only.
+The latest whole `.ci/run`, on a clean clone of commit fce534a with an empty HOME and the machine to itself, took 24 min 42.8 s and 173.2 CPU minutes (user time of `time bash .ci/run`) on this machine's 8 cores, against a budget of 30 minutes and 200 CPU minutes, and passed: SIGNOFF PASS for vref, vref_supply, vref_core and vref_ota, with every planted fault caught. Both figures are within their budgets. On a machine of 2 cores the CPU time alone would take about 87 minutes, inside CI's limit of 120.
 
-Where the time goes, from that run: the build takes about a minute, with the sequencer's place and route beside the rest. The measurement tests and the configurations other than the macro's run beside `signoff run signoff/vref.toml`, whose rows took 1,415 s and whose planted faults 71 s after them. `signoff/vref_supply.toml` holds the three dropout runs (74.5 us of the whole macro with the sequencer as kit cells at transistor level, the longest runs of all) and the three power-up runs, and took 1,012 s; in the macro's configuration the dropout runs had started only after every run of the locked rows, about 14 minutes in, and ended last.
+Where the time goes, from that run: the build takes about a minute, with the sequencer's place and route beside the rest. The measurement tests and the configurations other than the macro's run beside `signoff run signoff/vref.toml`, whose rows took 1,415 s and whose planted faults 71 s after them (the run of 1ef0c3f). `signoff/vref_supply.toml` holds the three dropout runs (74.5 us of the whole macro with the sequencer as kit cells at transistor level, the longest runs of all) and the three power-up runs, and took 1,012 s; in the macro's configuration the dropout runs had started only after every run of the locked rows, about 14 minutes in, and ended last.
 
 Earlier runs, each on a clean clone with an empty HOME:
 
 | Commit | Wall | CPU | Result | What changed before it |
 |---|---|---|---|---|
+| 1ef0c3f | 25 min 41.0 s | 177.6 min | passed | the datasheet's table, curves and layout pictures |
 | 02c96d4 | 24 min 52.8 s | 172.7 min | passed, with the figures of the Results section | the core bench on the sequencer's phase lengths |
 | 3a04c58 | stopped after about 4 minutes | | not a result: stopped when the core bench's phases were changed | the supply ramp and dropout in a configuration of their own |
 | 2cff30d | 29 min 59.6 s | 187.3 min | passed | the fault judged by a fit-only model bench, the C_B fault on the core's bench, the dropout from 20.5 us, the 30 us shutdown record, the tests beside the sign-off |

@@ -28,6 +28,7 @@ def test_startup_figures_of_a_known_record(tmp_path, capsys):
     assert post.main(["startup", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(figures["vref_mv"]) == pytest.approx(620.0, abs=0.01)
+    assert float(figures["after_ready_mv"]) == pytest.approx(620 * np.exp(-9) * (1 - np.exp(-2)) / 2, rel=0.05)
     assert float(figures["startup_us"]) == pytest.approx(2 * np.log(200), rel=2e-3)
     assert float(figures["ready_us"]) == pytest.approx(18.0, abs=0.01)
     assert float(figures["ready_error_pct"]) == pytest.approx(-100 * np.exp(-9), rel=0.05)
@@ -63,14 +64,29 @@ def test_line_uses_the_measured_supply_span_in_either_order(tmp_path):
     assert post.line(tmp_path, 1.2)["line_mv_per_v"] == pytest.approx(10.0, rel=1e-6)
 
 
-def test_tempco_needs_every_temperature(tmp_path):
-    time = np.arange(0, 30e-6, 1e-8)
-    for temperature in post.TEMPERATURES[:-1]:
-        write(tmp_path / f"tempco_{temperature:g}.txt", time, np.full_like(time, 0.62))
-    with pytest.raises(MeasureError):
-        post.tempco_figures(tmp_path, 1.2)
-    write(tmp_path / "tempco_85.txt", time, np.full_like(time, 0.6215))
-    assert post.tempco_figures(tmp_path, 1.2)["tc_ppm"] == pytest.approx(0.0015 / (0.6203 * 85) * 1e6, rel=1e-6)
+def test_startup_measures_each_cycle_after_ready_in_either_order(tmp_path):
+    time = np.arange(0, 37e-6, 2e-9)
+    for bump in (1e-3, -1e-3):
+        vref = np.where(time < 1e-6, 0.0, 0.62) + np.where((time >= 19e-6) & (time < 23e-6), bump, 0.0)
+        write(tmp_path / "startup.txt", time, vref, np.where(time < 1e-6, 0, 1.2), np.where(time < 19e-6, 0, 1.2))
+        figures = post.startup(tmp_path, 1.2)
+        assert figures["after_ready_mv"] == pytest.approx(1.0, abs=1e-3)
+        assert figures["vref_mv"] == pytest.approx(620.0, abs=1e-6)
+
+
+def test_startup_refuses_a_final_window_before_ready(tmp_path):
+    startup_record(tmp_path, ready=33e-6)
+    with pytest.raises(MeasureError, match="before READY"):
+        post.startup(tmp_path, 1.2)
+
+
+def test_startup_refuses_a_record_that_has_not_settled(tmp_path):
+    time = np.arange(0, 37e-6, 2e-9)
+    for sign in (1, -1):
+        vref = 0.62 + sign * 0.01 * np.exp(-time / 10e-6)
+        write(tmp_path / "startup.txt", time, vref, np.where(time < 1e-6, 0, 1.2), np.where(time < 19e-6, 0, 1.2))
+        with pytest.raises(MeasureError, match="last two cycle means"):
+            post.startup(tmp_path, 1.2)
 
 
 def test_powerup_flags_an_early_ready(tmp_path):
@@ -84,6 +100,13 @@ def test_powerup_flags_an_early_ready(tmp_path):
     write(tmp_path / "powerup.txt", time, vref, np.where(time < 30e-6, 0, 1.2))
     late = post.powerup(tmp_path, 1.2)
     assert late["ready_early"] == 0.0 and late["ready_margin_us"] > 0
+
+
+def test_powerup_refuses_a_final_window_before_ready(tmp_path):
+    time = np.arange(0, 46e-6, 2e-9)
+    write(tmp_path / "powerup.txt", time, np.full_like(time, 0.62), np.where(time < 40e-6, 0, 1.2))
+    with pytest.raises(MeasureError, match="before READY"):
+        post.powerup(tmp_path, 1.2)
 
 
 def test_garbled_and_short_files_fail():

@@ -73,3 +73,20 @@ def test_first_rise_of_a_flat_signal_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):
         settling.first_rise(time, np.zeros_like(time), 0.6)
+
+
+def test_cycle_means_of_a_staircase():
+    time = np.linspace(0, 12e-6, 12001)
+    values = np.floor(time / 4e-6) * 0.001
+    means = settling.cycle_means(time, values, 4e-6, 0.0)
+    assert means == pytest.approx([0.0, 0.001, 0.002], abs=2e-6)
+
+
+def test_final_value_refuses_a_drift_in_either_direction():
+    time = np.linspace(0, 40e-6, 40001)
+    for sign in (1, -1):
+        drifting = 0.62 + sign * 0.06e-3 * time / 4e-6
+        with pytest.raises(MeasureError, match="last two cycle means"):
+            settling.final_value(time, drifting, 4e-6, 1)
+        slow = 0.62 + sign * 0.04e-3 * time / 4e-6
+        assert settling.final_value(time, slow, 4e-6, 1) == pytest.approx(0.62 + sign * 0.04e-3 * 9.5, abs=1e-9)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dropout, loopgain, noise, settling, tempco
+from . import dropout, loopgain, noise, settling
 from .waveform import MeasureError, read, read_complex
 
 CYCLE = 4e-6  # one sequencer cycle, four clock periods
@@ -17,35 +17,37 @@ BAND = 0.005  # settling band of the start-up row
 TEMPERATURES = (0.0, 21.25, 42.5, 63.75, 85.0)
 
 
+def final_after_ready(time, vref, ready, cycles):
+    """Final value over the last whole cycles, refusing a window that starts before READY rises."""
+    start = time[-1] - cycles * CYCLE
+    if start < ready:
+        raise MeasureError(f"the final window starts at {start * 1e6:.2f} us, before READY rises at {ready * 1e6:.2f} us")
+    return settling.final_value(time, vref, CYCLE, cycles)
+
+
 def startup(folder, vdd):
     time, wave = read(folder / "startup.txt", ["vref", "en", "ready"])
     enable = settling.first_rise(time, wave["en"], vdd / 2)
-    final = settling.final_value(time, wave["vref"], CYCLE, 2)
     ready = settling.first_rise(time, wave["ready"], vdd / 2, enable)
+    final = final_after_ready(time, wave["vref"], ready, 2)
     at_ready = wave["vref"][time >= ready][0]
+    after_ready = settling.cycle_means(time, wave["vref"], CYCLE, ready)
     return {
         "vref_mv": final * 1e3,
         "ripple_mv": settling.ripple(time, wave["vref"], CYCLE, 2) * 1e3,
         "startup_us": settling.settling_time(time, wave["vref"], final, BAND, enable) * 1e6,
         "ready_us": (ready - enable) * 1e6,
         "ready_error_pct": (at_ready - final) / final * 100,
+        "after_ready_mv": max(abs(mean - final) for mean in after_ready) * 1e3,
     }
-
-
-def tempco_figures(folder, vdd):
-    voltages = []
-    for temperature in TEMPERATURES:
-        time, wave = read(folder / f"tempco_{temperature:g}.txt", ["vref"])
-        voltages.append(settling.final_value(time, wave["vref"], CYCLE, 1))
-    figures = {f"vref_{index}_mv": volts * 1e3 for index, volts in enumerate(voltages)}
-    return figures | {"tc_ppm": tempco.box_ppm(TEMPERATURES, voltages)}
 
 
 def line(folder, vdd):
     levels = {}
     for name in ("low", "high"):
         time, wave = read(folder / f"line_{name}.txt", ["vref", "vdd"])
-        levels[name] = (settling.final_value(time, wave["vref"], CYCLE, 1), settling.final_value(time, wave["vdd"], CYCLE, 1))
+        supply = settling.average(time, wave["vdd"], time[-1] - CYCLE, time[-1])
+        levels[name] = (settling.final_value(time, wave["vref"], CYCLE, 1), supply)
     span = levels["high"][1] - levels["low"][1]
     if span < 0.1:
         raise MeasureError(f"the supply moved by only {span:.3g} V between the two runs")
@@ -70,10 +72,11 @@ def shutdown(folder, vdd):
 
 def powerup(folder, vdd):
     time, wave = read(folder / "powerup.txt", ["vref", "ready"])
-    final = settling.final_value(time, wave["vref"], CYCLE, 2)
-    settled = settling.settling_time(time, wave["vref"], final, BAND, 0.0)
     ready = settling.first_rise(time, wave["ready"], vdd / 2)
-    return {"ready_margin_us": (ready - settled) * 1e6, "ready_early": float(ready < settled)}
+    final = final_after_ready(time, wave["vref"], ready, 2)
+    settled = settling.settling_time(time, wave["vref"], final, BAND, 0.0)
+    return {"ready_margin_us": (ready - settled) * 1e6, "ready_early": float(ready < settled),
+            "ready_us": ready * 1e6, "vref_mv": final * 1e3}
 
 
 def dropout_figures(folder, vdd):
@@ -137,7 +140,7 @@ def noise_figures(folder, vdd, temperature):
     }
 
 
-BENCHES = {"startup": startup, "tempco": tempco_figures, "line": line, "supply": supply, "shutdown": shutdown,
+BENCHES = {"startup": startup, "line": line, "supply": supply, "shutdown": shutdown,
            "powerup": powerup, "loopgain": loop, "dropout": dropout_figures, "noise": noise_figures}
 
 

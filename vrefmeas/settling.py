@@ -23,9 +23,27 @@ def average(time, values, start, stop):
     return float(np.trapezoid(samples, times) / (times[-1] - times[0]))
 
 
-def final_value(time, values, period, cycles):
-    """Average over the last whole cycles of the record."""
+# Largest change between the last two cycle means of a record that has settled
+DRIFT = 0.05e-3
+
+
+def cycle_means(time, values, period, start):
+    """Means of the whole cycles from start to the end of the record."""
+    count = int((time[-1] - start) / period * (1 + 1e-9))
+    return [average(time, values, start + index * period, start + (index + 1) * period) for index in range(count)]
+
+
+def final_value(time, values, period, cycles, drift=DRIFT):
+    """Average over the last whole cycles of the record.
+
+    Fails where the last two cycle means differ by more than drift, because the record then ends
+    before the values have settled.
+    """
     stop = time[-1]
+    before, last = cycle_means(time, values, period, stop - 2 * period)
+    if abs(last - before) > drift:
+        raise MeasureError(f"the record ends before it settles: its last two cycle means differ by "
+                           f"{abs(last - before) * 1e3:.3f} mV, more than {drift * 1e3:g} mV")
     return average(time, values, stop - cycles * period, stop)
 
 

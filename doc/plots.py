@@ -194,7 +194,7 @@ def tempco(run, model, out):
                   label=f"{corner}, model")
         points = []
         for temperature in TEMPERATURES:
-            time, wave = waveform(run / "tempco" / corner / f"tempco_{temperature:g}.txt", ["vref"])
+            time, wave = waveform(run / "tempco" / corner / f"temp_{temperature:g}" / "startup.txt", ["vref", "en", "ready"])
             points.append(settling.final_value(time, wave["vref"], CYCLE, 1) * 1e3)
         axes.plot(TEMPERATURES, points, "o", color=COLOURS[corner], ms=5, label=f"{corner}, transistors")
     axes.set_xlabel("temperature (C)")

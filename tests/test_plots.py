@@ -21,7 +21,9 @@ def write_tempco(folder, line):
     (folder / "cells.spice").write_text("* vref_core, extracted by Magic\n.subckt vref_core a b\n.ends\n")
     time = np.linspace(0, 28e-6, 2801)
     for temperature in ("0", "21.25", "42.5", "63.75", "85"):
-        np.savetxt(folder / f"tempco_{temperature}.txt", np.column_stack([time, np.full(time.shape, 0.62)]))
+        (folder / f"temp_{temperature}").mkdir()
+        columns = [np.full(time.shape, 0.62), np.full(time.shape, 1.2), np.where(time >= 19e-6, 1.2, 0.0)]
+        np.savetxt(folder / f"temp_{temperature}" / "startup.txt", np.column_stack([value for column in columns for value in (time, column)]))
 
 
 def write_model(folder, duty_points=1):

@@ -15,3 +15,6 @@ vcmp VCMP 0 1.2
 vcclk cclk 0 PULSE(0 1.2 0.5u 5n 5n 0.495u 1u)
 xload VREF ref cclk VCMP 0 next_stage
 xref VCMP 0 ref next_stage_supply
+
+* READY into a logic input of the always-on domain
+xready READY VDD 0 ready_load

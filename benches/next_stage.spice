@@ -32,3 +32,9 @@ xr1 VCC ref VSS rppd w=0.5u l=20u m=1 b=0
 xr2 ref VSS VSS rppd w=0.5u l=20u m=1 b=0
 xcr ref VSS cap_cmim w=10u l=10u
 .ends next_stage_supply
+
+* READY's next stage: a kit logic input on VDD at the end of a short wire
+.subckt ready_load in VDD VSS
+xwire in VSS cparasitic C=5f
+xin out in VDD VSS sg13g2_buf_1
+.ends ready_load

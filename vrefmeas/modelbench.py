@@ -261,7 +261,10 @@ def buffer_cell():
 
 
 def macro(corner, name, duty=0.5, temperature=None, stop_us=31):
-    """The whole macro from EN, as the startup bench, with the clock's duty and the temperature as given."""
+    """The whole macro from EN, as the startup bench, with the clock's duty and the temperature as given.
+
+    Returns the startup bench's figures of the run, which lies in its own folder under the corner's.
+    """
     high, low = duty * 1e-6 - 5e-9, 1e-6
     cosim = (ROOT / "netlist/vref_seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
     library = ROOT / "build/seq/vref_seq_cosim.so"
@@ -277,6 +280,7 @@ vcmp VCMP 0 1.2
 vcclk cclk 0 PULSE(0 1.2 0.5u 5n 5n {high:.4g} {low:g})
 xload VREF ref cclk VCMP 0 next_stage
 xref VCMP 0 ref next_stage_supply
+xready READY VDD 0 ready_load
 vvdd VDD 0 {{vdd}}
 ven en_src 0 PULSE(0 {{vdd}} 1u 5n 5n 1 2)
 ren en_src EN 1k

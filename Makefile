@@ -1,7 +1,10 @@
 # baobab-vref build
 
+# Kit and flow where this machine keeps them, as in CI
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PDK := ihp-sg13g2
-export PDK
+export PDK PDK_ROOT FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))
 NETLISTS := $(BLOCKS:%=build/cells/%.spice)

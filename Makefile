@@ -10,7 +10,7 @@ BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))
 NETLISTS := $(BLOCKS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics placed netlists seq flow layout setup startup model-sweeps plots datasheet-rows test clean
+.PHONY: all schematics placed netlists seq flow layout setup startup model-sweeps plots datasheet-rows run-times test clean
 .SECONDARY:
 
 all: netlists placed seq flow layout
@@ -98,6 +98,10 @@ LABEL ?= $(error LABEL names the run that made the figures, for instance LABEL="
 
 datasheet-rows:
 	$(PYTHON) doc/datasheet_rows.py --run $(RUNS) --label "$(LABEL)"
+
+# Print the simulation time of each bench and corner of finished sign-off runs
+run-times:
+	$(PYTHON) doc/run_times.py --run $(RUNS)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -101,6 +101,8 @@ let unit_64c_na = iunit[3] * 1e9
 let unit_85c_na = iunit[4] * 1e9
 let ratio_85c_0c = iunit[4] / iunit[0]
 print tc_exponent tc_fit_error_pct ratio_85c_0c unit_0c_na unit_21c_na unit_43c_na unit_64c_na unit_85c_na
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

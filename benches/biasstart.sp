@@ -52,6 +52,8 @@ let bias_start_us = (time[k] - 1.0025e-6) * 1e6
 let startup_leg_pct = 100 * ileg[last] / ibranch[last]
 echo "bias_start_us = $&bias_start_us"
 echo "startup_leg_pct = $&startup_leg_pct"
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

@@ -54,6 +54,8 @@ echo "inp_mv = $&inp_mv"
 echo "vbe1_mv = $&vbe1_mv"
 echo "dvbe_mv = $&dvbe_mv"
 echo "cycle_step_mv = $&cycle_step_mv"
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

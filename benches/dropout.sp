@@ -29,4 +29,6 @@ rclk clk_src CLK 1k
 .control
 tran 10n 74.5u
 wrdata dropout.txt v(VREF) v(READY) v(VDD)
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc

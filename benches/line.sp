@@ -19,4 +19,6 @@ alter ven pulse = [ 0 1.32 1u 5n 5n 1 2 ]
 alter vclk pulse = [ 0 1.32 0.5u 5n 5n 0.495u 1u ]
 tran 10n 28u
 wrdata line_high.txt v(VREF) v(VDD)
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc

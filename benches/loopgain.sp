@@ -96,6 +96,8 @@ foreach level 0 1
     wrdata loop_{$name}.txt loop
   end
 end
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

@@ -86,6 +86,8 @@ alter ichalf acmag=1
 alter ichold acmag=1
 ac dec 1 1e6 1e7
 wrdata caps.txt v(cunit) v(chalf) v(chold)
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

@@ -79,6 +79,8 @@ end
 ac dec 10 0.01 1e6
 let gain_curve = db(-v(out) / v(inn))
 meas ac gain_boost_db find gain_curve at=$read_hz
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

@@ -117,6 +117,8 @@ let ramp_pon_us = t_pon_ramp * 1e6
 let ramp_rst_n_us = t_rst_n_ramp * 1e6
 let ramp_pon_max_v = pon_early
 print bod_release_v por_fall_us ramp_pon_us ramp_rst_n_us ramp_pon_max_v
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc
 
 .end

@@ -18,4 +18,6 @@ rclk clk_src CLK 1k
 .control
 tran 10n 46u
 wrdata powerup.txt v(VREF) v(READY)
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc

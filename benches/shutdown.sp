@@ -25,4 +25,6 @@ rclk clk_src CLK 1k
 tran 10n 30u
 let idd = -i(vvdd)
 wrdata shutdown.txt idd v(READY)
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc

@@ -8,4 +8,6 @@
 .control
 tran 10n 31u
 wrdata startup.txt v(VREF) v(EN) v(READY)
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc

@@ -16,4 +16,6 @@
 tran 10n 28u
 let idd = -i(vvdd)
 wrdata supply.txt idd v(READY)
+* Record the run time for the time table
+shell sh $ROOT/benches/run_time.sh
 .endc

@@ -26,3 +26,8 @@ def plots():
 @pytest.fixture(scope="module")
 def rows():
     return load_script("datasheet_rows")
+
+
+@pytest.fixture(scope="module")
+def run_times():
+    return load_script("run_times")

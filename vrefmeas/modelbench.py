@@ -16,6 +16,7 @@ from . import fit, post, settling, tempco, waveform
 from .waveform import MeasureError, read
 
 ROOT = Path(__file__).resolve().parents[1]
+RUN_TIME = ROOT / "benches/run_time.sh"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 GAIN_TEMPERATURES = (0.0, 42.5, 85.0)
 CHARGE_TEMPERATURES = (0.0, 42.5, 85.0)
@@ -68,6 +69,8 @@ def ngspice(corner, name, body, folder=None):
     """Run one deck in the corner's folder, or the folder given, and return its log; any ngspice error fails the bench."""
     folder = folder or corner.folder
     deck = folder / f"{name}.sp"
+    # Record the run time for the time table
+    body = body.replace("\n.endc", f"\nshell sh {RUN_TIME}\n.endc")
     deck.write_text(f"* Model bench, {name} block run\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
     log(f"running the {name} deck")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Write the table of simulation time by bench and corner from a finished sign-off run.
+
+Every ngspice run of the benches ends by printing its CPU and wall time ("run time: ... s of
+CPU, ... s of wall"). This reads those lines from the run folders that `signoff run` left under
+--run and prints a Markdown table: the runs of each bench at each corner, their CPU time added up,
+and the longest run's wall time, which a bench's time-out must exceed three times over. A run
+folder whose logs hold no such line stops the script, so that no run is left out unseen.
+"""
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+TIME = re.compile(r"^run time: ([\d.]+) s of CPU, ([\d.]+) s of wall$", re.M)
+SAMPLE = re.compile(r"_sample_\d+$")
+
+
+def run_folders(root):
+    """Each folder that holds one deck's run or one command's runs, by the log signoff writes there."""
+    for log in sorted(root.rglob("*.log.cmd")):
+        if log.name in ("run.log.cmd", "command.log.cmd"):
+            yield log.parent
+
+
+def times(folder):
+    """CPU and wall seconds of every ngspice run under the folder."""
+    found = [(float(cpu), float(wall)) for log in sorted(folder.rglob("*.log")) for cpu, wall in TIME.findall(log.read_text(errors="replace"))]
+    if not found:
+        raise SystemExit(f"{folder} holds no run time: its deck did not record one")
+    return found
+
+
+def table(root):
+    groups = defaultdict(list)
+    for folder in run_folders(root):
+        parts = folder.relative_to(root).parts
+        config, place = parts[0], parts[1:]
+        if len(place) < 3 or place[0] != "spec":
+            label = (config, "/".join(place[:-1]) or "-", place[-1])
+        else:
+            corner = place[2]
+            label = (config, place[1], SAMPLE.sub(", mismatch samples", corner))
+        groups[label].extend(times(folder))
+    if not groups:
+        raise SystemExit(f"no run folders under {root}")
+
+    lines = ["| Configuration | Bench | Corner | Runs | CPU (s) | Longest run, wall (s) |", "|---|---|---|---|---|---|"]
+    total = 0.0
+    for (config, bench, corner), runs in sorted(groups.items()):
+        cpu = sum(run[0] for run in runs)
+        total += cpu
+        lines.append(f"| {config} | {bench} | {corner.replace('_', ' ')} | {len(runs)} | {cpu:.0f} | {max(run[1] for run in runs):.0f} |")
+    lines.append(f"| all | | | {sum(len(runs) for runs in groups.values())} | {total:.0f} | |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", default="build/signoff", help="the folder that signoff run wrote into")
+    arguments = parser.parse_args(argv)
+    print(table(Path(arguments.run)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,34 @@
+import pytest
+
+
+def run(folder, log, *times, command=False):
+    folder.mkdir(parents=True)
+    (folder / ("command.log.cmd" if command else "run.log.cmd")).write_text("ngspice -b run.sp\n")
+    (folder / log).write_text("".join(f"Reference value\nrun time: {cpu} s of CPU, {wall} s of wall\n" for cpu, wall in times))
+
+
+def test_runs_add_up_by_bench_and_corner_with_the_samples_together(run_times, tmp_path):
+    spec = tmp_path / "vref" / "spec"
+    run(spec / "startup" / "tt", "run.log", (80.5, 95.0))
+    run(spec / "startup" / "tt_sample_1", "run.log", (70.0, 120.0))
+    run(spec / "startup" / "tt_sample_2", "run.log", (75.0, 90.0))
+    run(spec / "tempco" / "slow", "command.log", command=True)
+    for index, celsius in enumerate(("0", "85")):
+        (spec / "tempco" / "slow" / f"temp_{celsius}").mkdir()
+        (spec / "tempco" / "slow" / f"temp_{celsius}" / "macro.log").write_text(f"run time: {100 + index} s of CPU, {300 - index} s of wall\n")
+    lines = run_times.table(tmp_path).splitlines()
+    assert "| vref | startup | tt | 1 | 80 | 95 |" in lines
+    assert "| vref | startup | tt, mismatch samples | 2 | 145 | 120 |" in lines
+    assert "| vref | tempco | slow | 2 | 201 | 300 |" in lines
+    assert lines[-1] == "| all | | | 5 | 426 | |"
+
+
+def test_a_run_without_its_time_fails(run_times, tmp_path):
+    run(tmp_path / "vref" / "spec" / "line" / "fast", "run.log")
+    with pytest.raises(SystemExit, match="holds no run time"):
+        run_times.table(tmp_path)
+
+
+def test_an_empty_run_fails(run_times, tmp_path):
+    with pytest.raises(SystemExit, match="no run folders"):
+        run_times.table(tmp_path)

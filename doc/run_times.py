@@ -15,6 +15,7 @@ from collections import defaultdict
 from pathlib import Path
 
 TIME = re.compile(r"^run time: ([\d.]+) s of CPU, ([\d.]+) s of wall$", re.M)
+BENCH = re.compile(r"^bench time: ([\d.]+) s of wall$", re.M)
 SAMPLE = re.compile(r"_sample_\d+$")
 
 
@@ -26,10 +27,19 @@ def run_folders(root):
 
 
 def times(folder):
-    """CPU and wall seconds of every ngspice run under the folder."""
+    """CPU and wall seconds of every ngspice run under the folder.
+
+    A command bench runs several, and the wall time of its longest one is that of the whole command.
+    """
     found = [(float(cpu), float(wall)) for log in sorted(folder.rglob("*.log")) for cpu, wall in TIME.findall(log.read_text(errors="replace"))]
     if not found:
         raise SystemExit(f"{folder} holds no run time: its deck did not record one")
+    command = folder / "command.log"
+    if command.is_file():
+        whole = [float(wall) for wall in BENCH.findall(command.read_text(errors="replace"))]
+        if len(whole) != 1:
+            raise SystemExit(f"{command} holds {len(whole)} bench times, not one")
+        found[0] = (found[0][0], max(found[0][1], whole[0]))
     return found
 
 

@@ -13,13 +13,14 @@ def test_runs_add_up_by_bench_and_corner_with_the_samples_together(run_times, tm
     run(spec / "startup" / "tt_sample_1", "run.log", (70.0, 120.0))
     run(spec / "startup" / "tt_sample_2", "run.log", (75.0, 90.0))
     run(spec / "tempco" / "slow", "command.log", command=True)
+    (spec / "tempco" / "slow" / "command.log").write_text("tc_ppm = 24.1\nbench time: 350.5 s of wall\n")
     for index, celsius in enumerate(("0", "85")):
         (spec / "tempco" / "slow" / f"temp_{celsius}").mkdir()
         (spec / "tempco" / "slow" / f"temp_{celsius}" / "macro.log").write_text(f"run time: {100 + index} s of CPU, {300 - index} s of wall\n")
     lines = run_times.table(tmp_path).splitlines()
     assert "| vref | startup | tt | 1 | 80 | 95 |" in lines
     assert "| vref | startup | tt, mismatch samples | 2 | 145 | 120 |" in lines
-    assert "| vref | tempco | slow | 2 | 201 | 300 |" in lines
+    assert "| vref | tempco | slow | 2 | 201 | 350 |" in lines
     assert lines[-1] == "| all | | | 5 | 426 | |"
 
 
@@ -31,4 +32,12 @@ def test_a_run_without_its_time_fails(run_times, tmp_path):
 
 def test_an_empty_run_fails(run_times, tmp_path):
     with pytest.raises(SystemExit, match="no run folders"):
+        run_times.table(tmp_path)
+
+
+def test_a_command_without_its_bench_time_fails(run_times, tmp_path):
+    folder = tmp_path / "vref" / "spec" / "model" / "tt"
+    run(folder, "command.log", command=True)
+    (folder / "caps.log").write_text("run time: 1.5 s of CPU, 1.6 s of wall\n")
+    with pytest.raises(SystemExit, match="bench times"):
         run_times.table(tmp_path)

@@ -1,15 +1,18 @@
 import sys
+import time
 
 from .post import main
 
 # The model and tempco benches are commands of their own, not readers of one deck's waveforms
-if sys.argv[1:2] == ["model"]:
-    from .modelbench import main as model_main
+COMMANDS = {"model": "modelbench", "tempco": "tempcobench"}
 
-    sys.exit(model_main(sys.argv[2:]))
-if sys.argv[1:2] == ["tempco"]:
-    from .tempcobench import main as tempco_main
+if sys.argv[1:2] and sys.argv[1] in COMMANDS:
+    from importlib import import_module
 
-    sys.exit(tempco_main(sys.argv[2:]))
+    # Record the bench's wall time for the time table
+    start = time.monotonic()
+    status = import_module(f".{COMMANDS[sys.argv[1]]}", __package__).main(sys.argv[2:])
+    print(f"bench time: {time.monotonic() - start:.1f} s of wall", file=sys.stderr)
+    sys.exit(status)
 
 sys.exit(main())

@@ -10,9 +10,12 @@
 
 xdut VDD 0 EN CLK VREF READY vref
 
+* Bench clock period
+.param tclk=1u
+
 * next stage on its own supply, strobed on the bench clock edges to spare time steps
 vcmp VCMP 0 1.2
-vcclk cclk 0 PULSE(0 1.2 0.5u 5n 5n 0.495u 1u)
+vcclk cclk 0 PULSE(0 1.2 {tclk/2} 5n 5n {tclk/2-5n} {tclk})
 xload VREF ref cclk VCMP 0 next_stage
 xref VCMP 0 ref next_stage_supply
 

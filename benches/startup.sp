@@ -4,9 +4,12 @@
 .include drive.spice
 .include ../netlist/vref_seq_cosim.spice
 
+* Record three whole cycles past READY
+.tran 10n {ten + 30 * tclk}
+
 .save v(VREF) v(EN) v(READY)
 .control
-tran 10n 31u
+run
 wrdata startup.txt v(VREF) v(EN) v(READY)
 * Record the run time for the time table
 shell sh $ROOT/benches/run_time.sh

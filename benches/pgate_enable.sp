@@ -47,7 +47,11 @@ meas tran t_vdda_5pct when v(VDDA)={0.95*vdd} rise=1 >> meas.log
 meas tran t_rst_n when v(rst_n)={vdd/2} rise=1 >> meas.log
 meas tran t_ready when v(READY)={vdd/2} rise=1 >> meas.log
 meas tran peak_idd min i(vvdd) from=1.3u to=3u >> meas.log
-let en_to_vdda_us = (t_vdda_5pct - 1.3025e-6) * 1e6
+
+* Rails from the falling CLK edge that sets the latch, the second one of the run
+* EN rises 0.2 us before that edge, so a time taken from EN would hide up to a clock of waiting.
+meas tran t_latch when v(CLK)={vdd/2} fall=2 >> meas.log
+let en_to_vdda_us = (t_vdda_5pct - t_latch) * 1e6
 let peak_idd_ma = -peak_idd * 1e3
 
 * Rail drops
@@ -100,6 +104,17 @@ print clk_g_rise_ns clk_g_fall_ns pon_fall_ns rst_n_fall_ns ready_fall_ns vdda_o
 let supply = v(VDD)[0]
 set supply = $&supply
 
+* Enable again with EN rising 20 ns after a falling CLK edge, the longest wait for the latch
+reset
+alter ven pulse = [ 0 $supply 1.52u 5n 5n 13u 40u ]
+tran 2n 4u
+meas tran t_en_late when v(EN)={vdd/2} rise=1 >> meas.log
+meas tran t_pon_late when v(pon)={vdd/2} rise=1 >> meas.log
+meas tran t_vdda_late when v(VDDA)={0.95*vdd} rise=1 >> meas.log
+let en_latency_us = (t_pon_late - t_en_late) * 1e6
+let late_en_to_vdda_us = (t_vdda_late - t_en_late) * 1e6
+print en_latency_us late_en_to_vdda_us
+
 * Ramp VDD from 0 V in 10 us with EN high
 reset
 alter vvdd pwl = [ 0 0 10u $supply ]
@@ -111,12 +126,14 @@ meas tran t_por when v(xpgate.por)={vdd/2} fall=last >> meas.log
 meas tran t_pon_ramp when v(pon)={vdd/2} rise=1 >> meas.log
 meas tran t_rst_n_ramp when v(rst_n)={vdd/2} rise=1 >> meas.log
 meas tran pon_early max v(pon) from=0 to=t_por >> meas.log
+meas tran t_bod when release=0 rise=1 >> meas.log
 let bod_release_v = v_bod
 let por_fall_us = t_por * 1e6
+let timer_us = (t_por - t_bod) * 1e6
 let ramp_pon_us = t_pon_ramp * 1e6
 let ramp_rst_n_us = t_rst_n_ramp * 1e6
 let ramp_pon_max_v = pon_early
-print bod_release_v por_fall_us ramp_pon_us ramp_rst_n_us ramp_pon_max_v
+print bod_release_v por_fall_us timer_us ramp_pon_us ramp_rst_n_us ramp_pon_max_v
 .endc
 
 .end

@@ -44,7 +44,9 @@ rising edge of clk_n, which is the first falling CLK edge after EN rises. pon is
 the latch's inverted output by its own inverter, so it rises within a few nanoseconds of that
 edge. hdr_g is driven by a separate inverter whose pull-down is weak (w=0.3u, l=5u), so the
 rails reach 1 % of VDD 120 ns to 370 ns after pon and the inrush into the decoupling stays
-below 0.5 mA.
+below 0.5 mA. EN therefore waits up to one clock period for the latch: with EN rising just
+after a falling CLK edge, pon follows 0.985 us to 0.993 us later at the three corners
+(``en_latency_us``, Results).
 
 The synchroniser has two flops of the same kind, clocked by clk_g and cleared while pon is low
 or the power-on reset is active. rst_n therefore rises on the second rising clk_g edge after
@@ -61,12 +63,21 @@ whatever level a floating ready_raw takes, so the gate draws no crowbar current.
 Power-on reset
 --------------
 
-The timer node por_c is charged from VDD by a long hv PMOS (w=0.3u, l=10u, gate at VSS) into
-1.35 pF of cap_cmim. The PMOS conducts only once VDD exceeds its threshold, so por_c lags a
-10 us ramp by several hundred millivolts. A Schmitt trigger turns por_c into por, which is high
-from VDD near 0.5 V until por_c has charged. por_n is the NOR of por and the brown-out flag
-bod, and it gates both clears. Once por_c has reached VDD, no device in the reset carries more
-than leakage.
+The timer node por_c is charged from VDD through RR1, 1.8 MOhm of rppd, into 2.7 pF of
+cap_cmim (CR1 and CR2), a time constant of 5 us. The charging current and the thresholds of the
+Schmitt trigger both scale with VDD, so the timer's time does not depend on the supply, and
+rppd and cap_cmim each spread by about 10 % over the corners. A Schmitt trigger turns por_c into
+por, which is high from VDD near 0.5 V until por_c has charged. por_n is the NOR of por and the
+brown-out flag bod, and it gates both clears. While the reset is at rest, MR10, a weak NMOS
+gated by por_n, holds the trigger's inner node por_p at VSS. Once por_c has reached VDD, no
+device in the reset carries more than leakage.
+
+The timer starts when the brown-out detector releases, at 0.70 V to 0.91 V, which on a 10 us
+ramp is 5.4 us to 8.3 us after the supply starts. The reset ends 5.8 us to 9.2 us later, and
+its release must fall 1.5 us to 8 us after the end of a 10 us ramp at every corner and crossing.
+The lower end makes the reset outlast the ramp, so that the latch and the synchroniser leave
+their clear at the final supply. The range is wider than the timer's own spread, because the
+detector's release level follows the hv thresholds.
 
 The brown-out detector is a latch on vdd_ok, the supply-good node, and bod, its inverse. While
 bod is high, vdd_ok is pulled up by MB1 (gate at VSS) and pulled down by MB2 (gate at VDD). The
@@ -97,8 +108,9 @@ VDDA header MH1           sg13_hv_pmos w=100u l=0.45u ng=20          253 Ohm at 
 VDDD header MH2           sg13_hv_pmos w=40u l=0.45u ng=8            logic rail, few uA
 Rail discharge MH3, MH4   sg13_hv_nmos w=0.3u l=2u                   weak, sinks header leakage
 Header pull-down MD2      sg13_hv_nmos w=0.3u l=5u                   soft start
-Reset timer MR1           sg13_hv_pmos w=0.3u l=10u                  release after the ramp
-Reset timer CR1           cap_cmim 30x30 um                          1.35 pF
+Reset timer RR1           rppd w=0.5u l=88u b=39                     1.8 MOhm, tight over corners
+Reset timer CR1, CR2      two cap_cmim 30x30 um                      2.7 pF, 5 us with RR1
+Trigger hold MR10         sg13_hv_nmos w=0.3u l=10u                  weak, defines por_p at rest
 Detector pull-up MB1      sg13_hv_pmos w=0.3u l=10u                  release level with MB2
 Detector pull-down MB2    sg13_hv_nmos w=0.3u l=40u                  release level with MB1
 Detector output MB5       sg13_hv_pmos w=2u l=0.45u                  bod follows a ramp
@@ -119,8 +131,11 @@ through 1 kOhm with 5 ns edges and 200 fF of pin and route capacitance. EN rises
 while CLK is high, and falls at 14.3 us. VDDA carries an rppd load of 8 uA at 1.08 V, a second
 rppd switched in by an NMOS from 4 us to 7 us (the burst), and a kit inverter that switches
 0.2 pF at every clk_g edge. VDDD carries a kit flop clocked by clk_g and reset by rst_n, which
-sets ready_raw, and an rhigh load of 2 uA. The row ``enable_rails`` holds the time from EN to
-VDDA within 5 % of VDD to one clock period.
+sets ready_raw, and an rhigh load of 2 uA. The row ``enable_rails`` holds the time from the
+latching CLK edge (the falling CLK edge that sets the latch, at 1.5025 us) to VDDA within 5 % of
+VDD to one clock period. A second run of the deck enables with EN rising 20 ns after a falling
+CLK edge, so that EN waits almost a whole clock for the latch. The figures are from commit
+c6c0d4f.
 
 ==============================================  =========  =========  =========
 Enable run                                      tt         ss         ff
@@ -128,9 +143,11 @@ Enable run                                      tt         ss         ff
 pon rises (CLK falls at 1.5025 us)              1.5099 us  1.5154 us  1.5078 us
 VDDA within 1 % of VDD                          1.696 us   1.861 us   1.631 us
 VDDD within 1 % of VDD                          1.706 us   1.878 us   1.639 us
-EN to VDDA within 5 % (row enable_rails)        0.385 us   0.546 us   0.322 us
+CLK edge to VDDA within 5 % (row enable_rails)  0.185 us   0.346 us   0.122 us
+EN after a CLK edge to pon (en_latency_us)      0.987 us   0.993 us   0.985 us
+EN after a CLK edge to VDDA within 5 %          1.165 us   1.326 us   1.102 us
 rst_n rises (second clk_g edge at 3.0 us)       3.0089 us  3.0139 us  3.0069 us
-READY rises (next clk_g edge)                   4.0063 us  4.0089 us  4.0052 us
+READY rises (next clk_g edge)                   4.0064 us  4.0089 us  4.0052 us
 VDDA drop at the 8 uA load                      1.5 mV     1.9 mV     1.4 mV
 VDDA drop during the burst, averaged            5.3 mV     6.6 mV     5.0 mV
 Supply current during the burst                 34.6 uA    27.8 uA    42.7 uA
@@ -149,44 +166,52 @@ VDDD below 0.1 V after EN falls                 1.54 us    2.51 us    1.08 us
 ==============================================  =========  =========  =========
 
 The same deck then ramps VDD from 0 V to its final value in 10 us with EN high and CLK running.
-pon stays below 0.12 V until the reset ends in every case. The other rows are run with ``--at``
-on the same command.
+pon stays below 0.12 V until the reset ends in every case. The first three rows are from the
+command above at commit c6c0d4f, and the other rows from the same command with ``--at``
+(for example ``--corner slow --at vdd=1.32 --at temp=0,85``). "Timer" is ``timer_us``, from the
+detector's release to the end of the reset, and "After ramp" is the end of the reset less 10 us.
 
-=====================  ===========  =========  =========  ===========  ==========
-Ramp run               bod falls    por falls  pon rises  rst_n rises  pon before
-=====================  ===========  =========  =========  ===========  ==========
-tt, to 1.20 V          at 0.817 V   15.94 us   16.51 us   18.01 us     0.10 V
-ss 0 C, to 1.08 V      at 0.897 V   26.04 us   26.52 us   28.01 us     0.12 V
-ff 85 C, to 1.32 V     at 0.710 V   12.43 us   12.51 us   14.01 us     0.06 V
-tt, to 1.08 V          at 0.812 V   19.60 us   20.51 us   22.01 us     0.10 V
-tt, to 1.32 V          at 0.823 V   13.84 us   14.51 us   16.01 us     0.10 V
-ss 0 C, to 1.32 V      at 0.908 V   15.98 us   16.51 us   18.01 us     0.12 V
-ss 85 C, to 1.08 V     at 0.854 V   23.55 us   24.52 us   26.01 us     0.09 V
-ff 0 C, to 1.32 V      at 0.768 V   12.13 us   12.51 us   14.01 us     0.10 V
-ff 85 C, to 1.08 V     at 0.698 V   15.71 us   16.51 us   18.01 us     0.06 V
-=====================  ===========  =========  =========  ===========  ==========
+==================  ==========  =========  =======  ==========  =========  ===========  ==========
+Ramp run            bod falls   por falls  Timer    After ramp  pon rises  rst_n rises  pon before
+==================  ==========  =========  =======  ==========  =========  ===========  ==========
+tt, to 1.20 V       at 0.817 V  13.80 us   6.99 us  3.80 us     14.51 us   16.01 us     0.10 V
+ss 0 C, to 1.08 V   at 0.898 V  17.48 us   9.17 us  7.48 us     17.52 us   19.01 us     0.12 V
+ff 85 C, to 1.32 V  at 0.710 V  11.61 us   6.23 us  1.61 us     12.51 us   14.01 us     0.06 V
+tt, to 1.08 V       at 0.812 V  14.58 us   7.07 us  4.58 us     15.51 us   17.01 us     0.10 V
+tt, to 1.32 V       at 0.823 V  13.24 us   7.00 us  3.24 us     13.51 us   15.01 us     0.11 V
+ss 0 C, to 1.32 V   at 0.908 V  15.39 us   8.51 us  5.39 us     15.51 us   17.01 us     0.12 V
+ss 85 C, to 1.32 V  at 0.867 V  14.74 us   8.17 us  4.74 us     15.51 us   17.01 us     0.09 V
+ss 85 C, to 1.08 V  at 0.854 V  16.15 us   8.25 us  6.15 us     16.52 us   18.01 us     0.09 V
+ff 0 C, to 1.32 V   at 0.768 V  11.85 us   6.03 us  1.85 us     12.51 us   14.01 us     0.10 V
+ff 0 C, to 1.08 V   at 0.758 V  12.87 us   5.85 us  2.87 us     13.51 us   15.01 us     0.10 V
+ff 85 C, to 1.08 V  at 0.698 V  12.35 us   5.89 us  2.35 us     12.51 us   14.01 us     0.06 V
+==================  ==========  =========  =======  ==========  =========  ===========  ==========
 
 The column "bod falls" gives the supply at which the brown-out detector releases
 (``bod_release_v``). The detector holds por_c empty until then, so on a fresh ramp the timer
 starts from there.
 
-The whole-macro rows that depend on this block, each from
-``signoff sim signoff/vref.toml BENCH --corner CORNER --samples 0`` when the detector was added
-(first three columns), and from the CI run of commit 2cff30d, with the OTA's 1 um mirrors, the
-dropout from 20.5 us and the 30 us shutdown record (last three):
+The whole-macro rows that depend on this block, from the CI run of commit 2cff30d with the PMOS
+timer (first three columns), and with the rppd timer at commit f81014e (last three), from
+``signoff sim signoff/vref_supply.toml powerup --corner tt,slow,fast --samples 0 -j 2``,
+``signoff sim signoff/vref_supply.toml dropout --corner CORNER --samples 0`` and
+``signoff sim signoff/vref.toml shutdown --corner fast --samples 0``:
 
-=======================================  ======  ======  =====================  ======  ======  ======
-Row                                      tt      ss      ff                     tt      ss      ff
-=======================================  ======  ======  =====================  ======  ======  ======
-dropout_ready (dropout, us)              9.93    5.95    12.75                  9.97    5.92    12.80
-powerup_ready (powerup, us)              9.65    2.01    12.62                  9.74    2.01    12.69
-powerdown_current (shutdown, nA)         --      --      13.65 (14 us record)   --      --      1.88
-=======================================  ======  ======  =====================  ======  ======  ======
+=================================  ======  ======  ======  ======  ======  ======
+Row                                tt      ss      ff      tt      ss      ff
+=================================  ======  ======  ======  ======  ======  ======
+dropout_ready (dropout, us)        9.97    5.92    12.80   9.97    5.89    12.80
+powerup_ready (powerup, us)        9.74    2.01    12.69   9.74    5.19    12.69
+powerdown_current (shutdown, nA)   --      --      1.88    --      --      3.65
+=================================  ======  ======  ======  ======  ======  ======
+
+With the rppd timer READY rises at 31.5 us, 35.5 us and 29.5 us in the powerup runs at tt, slow
+and fast (read from each run's ``powerup.txt``). The powerup record ends at 46 us.
 
 The benches of the first two rows are now in ``signoff/vref_supply.toml``.
 
-The power-down current was 12.50 nA at ff before the detector was added. The difference is the
-timer capacitor, which the detector holds empty for the first microsecond of the shutdown
+With the shutdown bench's former 14 us record, the power-down current at ff was 12.50 nA before
+the detector was added and 13.65 nA after it. The difference is the timer capacitor, which the detector holds empty for the first microsecond of the shutdown
 bench's supply ramp, so it is still charging through the bench's averaging window. por_c is
 2.2 mV below VDD at 13.9 us, and without MB7 the bench gives 12.56 nA.
 
@@ -194,8 +219,8 @@ Power-down current
 ------------------
 
 The shutdown deck ramps VDD in 2 us with EN low and CLK running, and averages the supply
-current over the last 4 us of its record. With a 14 us record the fast corner gave 13.65 nA
-(table above), and a run at tt (``signoff sim signoff/vref.toml shutdown --corner tt --samples 0``)
+current over the last 4 us of its record. With a 14 us record the fast corner gave 13.65 nA,
+and a run at tt (``signoff sim signoff/vref.toml shutdown --corner tt --samples 0``)
 gave 84.96 nA, far above the fast corner, although leakage grows with temperature. The current
 averaged over each microsecond of that tt run fell from 1.7 uA at 8 to 9 us to 42 nA at 13 to 14 us, so the window held the end of the power-on reset, not the
 current of the macro at rest. The deck now runs 30 us. ``signoff sim signoff/vref.toml shutdown
@@ -219,7 +244,43 @@ corner the largest step comes only at 18 us to 20 us and the current is still fa
 so 11.6 nA bounds the current at rest there from above. For the first 10 us to 20 us after VDD
 comes up with EN low, the macro draws 70 nA to 310 nA, and up to a few microamperes for 2 us.
 
-The enable deck takes 51 s of CPU at tt.
+With the rppd timer (commit f81014e), ``signoff sim signoff/vref.toml shutdown --corner fast
+--samples 0`` gives an ``ioff_na`` of 3.65 nA. Averaged over 2 us steps, the supply current
+peaks at 3.77 uA from 4 us to 6 us and then falls by about a third every 2 us, from 37.6 nA at
+14 us to 16 us to 3.25 nA at 28 us to 30 us. On a copy of the enable deck's fast run changed to
+hold EN low, ramp VDD in 2 us and run 60 us, vref_pgate alone drew 3.63 nA from 26 us to 30 us,
+with por_c 1.8 mV below VDD, and 1.86 nA to 1.87 nA from 46 us on, with por_c within 0.1 mV of
+VDD. The difference is the timer capacitor still charging through RR1, so the reset settles to
+leakage, and about 1.8 nA of the row's figure is the end of the timer's charge. The shutdown bench was not rerun at tt or slow with this timer.
+
+The enable deck takes 55 s to 62 s of CPU a run.
+
+Start-up at the process skews
+-----------------------------
+
+The specification's corners do not include the process skews, but the transmission gates and
+the comparator meet them on silicon. To run the start-up bench there, you copy
+``signoff/vref.toml`` to a scratch file under ``build/`` and add two corners, ``sf`` and ``fs``
+(process ``sf`` or ``fs``, 1.2 V, 27 C, typical passives and bipolars). Then
+``signoff sim COPY startup --corner sf,fs --samples 0 -j 2`` runs the two skews, and the rows
+``ripple_slow_hot`` and ``startup_fast_cold`` add their supply and temperature crossings. At
+commit f81014e every run converged:
+
+================  =========  ========  ========  =========  ========  ==========
+Skew              VREF       Ripple    Start-up  READY      Error     At 129a494
+================  =========  ========  ========  =========  ========  ==========
+sf, 1.20 V, 27 C  619.00 mV  0.894 mV  8.751 us  18.504 us  -0.041 %  failed
+fs, 1.20 V, 27 C  618.29 mV  0.959 mV  8.749 us  18.503 us  -0.051 %  same
+sf, 1.32 V, 85 C  618.42 mV  1.009 mV  8.592 us  18.503 us  0.015 %   stopped
+fs, 1.32 V, 85 C  617.97 mV  1.058 mV  8.594 us  18.503 us  0.013 %   same
+sf, 1.08 V, 0 C   619.65 mV  0.845 mV  9.000 us  18.505 us  -0.082 %  same
+fs, 1.08 V, 0 C   619.00 mV  0.887 mV  9.121 us  18.505 us  -0.096 %  failed
+================  =========  ========  ========  =========  ========  ==========
+
+The last column gives the same command at commit 129a494, where "failed" is a run that found no
+operating point (see Design failures) and "same" a run whose figures differ by at most
+0.002 mV, 0.1 ns and 0.0003 %. The run of sf at 1.32 V and 85 C was stopped there before it
+finished.
 
 Design failures
 ---------------
@@ -246,6 +307,35 @@ Logic rail spikes with 2 pF
   edge at ff, more than 1 % of VDD. The decoupling was raised to 5 pF, which gives 10.3 mV. The
   real sequencer has about ten times as many cells, so its spikes must be checked once its
   netlist runs on VDDD.
+
+Reset timer spread with the supply
+  The PMOS timer (w=0.3u, l=10u, gate at VSS, into 1.35 pF) carried a current that grows with
+  the square of its overdrive. On the ramp of the enable deck at commit 129a494 (the command of
+  the ramp table), por fell at 26.04 us at the slow corner and 12.43 us at the fast one, 16.0 us
+  and 2.4 us after the end of the ramp, against the 3 us to 9 us then stated. Counted from the
+  detector's release, the timer ran 17.7 us at slow and 7.0 us at fast, and 12.1 us at tt with
+  1.08 V against 7.6 us with 1.32 V, so the supply was the larger part of the spread. The timer
+  now charges through rppd (RR1) into 2.7 pF. Its current and the trigger's thresholds both
+  scale with VDD, and rppd and cap_cmim spread by about 10 % each, so the timer runs 5.8 us to
+  9.2 us at the corners and crossings of the ramp table. The release range is restated as 1.5 us
+  to 8 us after the ramp (Power-on reset).
+
+No operating point at the sf skew
+  The whole-macro startup deck at sf, 1.2 V and 27 C failed gmin stepping, source stepping and
+  the transient operating point, and so did fs at 1.08 V and 0 C, each ending with "trouble
+  with" an npn13G2 of the core. The operating point has EN low, so every node of the analog
+  blocks sits at VSS. The node at fault was por_p, the inner node of the reset's Schmitt
+  trigger. With por_c at VDD and por low, MR2 and MR3 are off and MR4 pulls por_p down only
+  to a threshold, so its level is set only by the subthreshold leakage of MR2 against MR4, a
+  conductance of femtosiemens. The node was found on a copy of the failing sf run with the
+  analysis changed to an operating point: 1 TOhm from every node to VSS made it converge, and
+  halving the set of nodes so shunted, six times, left por_p alone. The npn13G2
+  named in the message was only the last device of the failed iteration. MR10, an hv NMOS of
+  w=0.3u and l=10u gated by por_n, now holds por_p at VSS while the reset is at rest. It is off
+  while por or bod is high, and its width over length is a thirty-seventh of MR4's. On copies
+  of the enable deck's ramp run at tt and slow with and without MR10, por fell within 1 ns of
+  the same time. The counterpart node por_m floats in the same way while por is high, which no operating
+  point at a supply above the detector's release reaches, and it has no such device.
 
 Reset does not re-arm after a short interruption
   por_c is discharged only through the drain junction of the charging PMOS when VDD is

@@ -206,7 +206,9 @@ powerdown_current (shutdown, nA)   --      --      1.88    --      --      3.65
 =================================  ======  ======  ======  ======  ======  ======
 
 With the rppd timer READY rises at 31.5 us, 35.5 us and 29.5 us in the powerup runs at tt, slow
-and fast (read from each run's ``powerup.txt``). The powerup record ends at 46 us.
+and fast (read from each run's ``powerup.txt``). The powerup record ends at 46 us. The enabled
+supply current at tt is 7.38 uA with this timer (``signoff sim signoff/vref.toml supply --corner
+tt --samples 0`` at commit 5acacc1).
 
 The benches of the first two rows are now in ``signoff/vref_supply.toml``.
 
@@ -336,6 +338,21 @@ No operating point at the sf skew
   of the enable deck's ramp run at tt and slow with and without MR10, por fell within 1 ns of
   the same time. The counterpart node por_m floats in the same way while por is high, which no operating
   point at a supply above the detector's release reaches, and it has no such device.
+
+Mismatch samples of the biasstart bench with MR10
+  With MR10 placed among the trigger's devices (commit f81014e),
+  ``signoff sim signoff/vref.toml biasstart --corner slow,fast --samples 10 -j 2`` found no
+  operating point in slow sample 9 ("trouble with" the bench's npn13G2) and lost its time step
+  at EN at 4.5 us in fast sample 10, where commit 129a494 ran all twenty. Every device after
+  MR10 took another mismatch draw, so these were other samples than before. On a copy of the
+  slow sample with the analysis changed to an operating point, 1 TOhm on either half of its
+  nodes made it converge, so no single node was at fault, and so did moving MR10 to the end of
+  the subcircuit. MR10 is now the last device of the description, which leaves every other
+  draw as it was without it, and the same command runs all twenty samples (commit 5acacc1). The
+  corner runs of these notes have no mismatch and were made before the move. The enable deck at
+  tt after it differs from them by at most 15 ns (``por_fall_us`` 13.78 us, ``timer_us``
+  6.97 us) and 0.05 mV, through the solver's time steps. The bench's convergence in a given
+  sample still depends on the draw.
 
 Reset does not re-arm after a short interruption
   por_c is discharged only through the drain junction of the charging PMOS when VDD is

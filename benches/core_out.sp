@@ -35,13 +35,15 @@ set num_threads=1
 save v(out) v(inp) v(xcore.d1) v(xcore.d8)
 tran 10n 12u
 
-* End of the third amplify phase and of the third reset
-meas tran out_v find v(out) at=11.95u
+* End of the third hold phase and of the third reset
+* The deck has no hold stage, so out is read when the sequencer's ph3 would
+* fall, 1.5 us after it rises a clock into amplify and 0.5 us before ph2 falls.
+meas tran out_v find v(out) at=11.5u
 meas tran reset_v find v(out) at=8.95u
-meas tran inp_v find v(inp) at=11.95u
-meas tran vbe1_v find v(xcore.d1) at=11.95u
-meas tran vbe8_v find v(xcore.d8) at=11.95u
-meas tran out_first_v find v(out) at=7.95u
+meas tran inp_v find v(inp) at=11.5u
+meas tran vbe1_v find v(xcore.d1) at=11.5u
+meas tran vbe8_v find v(xcore.d8) at=11.5u
+meas tran out_first_v find v(out) at=7.5u
 let out_mv = 1000 * out_v
 let reset_mv = 1000 * reset_v
 let inp_mv = 1000 * inp_v

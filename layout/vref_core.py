@@ -23,6 +23,9 @@ DECAPS = [("CD1", "d1", "36u"), ("CD8", "d8", "12u"), ("CDR", "inp", "18u")]
 # Row devices, left to right: name, type, drain, gate, source, w, l
 # The far diffusion (source) of MR2N and MR2P is N, so that its riser keeps away
 # from the gate risers of r and rb. A shield line is a VSS riser across the channel.
+# One stands wherever a riser of out or tr would otherwise run beside a gate riser
+# of r or rb, because any difference between their couplings puts a charge in
+# proportion to VDDA on the sampled node each time the reset switch opens.
 DEVICES = """
 shield
 MR2N n tr r inn 0.3 0.13
@@ -30,6 +33,7 @@ MR2P p tr rb inn 0.6 0.13
 shield
 MR1N n out r tr 0.3 0.13
 MR1P p out rb tr 0.6 0.13
+shield
 MRSN n tr rb inp 0.3 0.13
 MRSP p tr r inp 0.6 0.13
 MA1N n ba s1 VSS 1 0.13
@@ -43,6 +47,7 @@ MF1N n bf s1 d1 1 0.13
 MF1P p bf s1b d1 2 0.13
 MF2N n bf s2 out 1 0.13
 MF2P p bf s2b out 2 0.13
+shield
 MIRN n r rb VSS 0.3 0.13
 MIRP p r rb VDDA 0.6 0.13
 MGRNB n grx s1 VSS 0.6 0.13
@@ -85,6 +90,11 @@ MP15 p d1 vbp VDDA 2 10
 MP16 p d1 vbp VDDA 2 10
 MPR4 p rb1 vbp VDDA 2 10
 """
+
+# Reset switches, each with a VSS guard between its gate riser and its near diffusion
+# The gate contact moves out by GUARD to make room for the guard riser.
+GUARDED = {"MR2N", "MR2P", "MR1N", "MR1P", "MRSN", "MRSP"}
+GUARD = 0.5
 
 # Channel tracks, from the NMOS row up, one a net
 TRACKS = """
@@ -303,7 +313,7 @@ def drop(net, x, y_from):
     on_track(net, x, "m2", "m3")
 
 
-def draw_device(kind, drain, gate, source, w, l, x, frame):
+def draw_device(kind, drain, gate, source, w, l, x, frame, guard=False):
     """One MOSFET turned so that its gate runs along x, terminals risen to the channel."""
     rail = "VSS" if kind == "n" else "VDDA"
     if drain == rail:
@@ -320,13 +330,21 @@ def draw_device(kind, drain, gate, source, w, l, x, frame):
         box("m1", xc - 0.13, y_track - 0.15, xc + 0.13, y_start)
         on_track(net, (frame * pya.DPoint(xc, 0)).x)
 
-    # Gate contact on the left
+    # Gate contact on the left, further out when guarded
     middle = 0.34 + l / 2
-    box("poly", -0.62, 0.34, -0.18, 0.34 + l)
-    box("poly", -0.62, middle - 0.15, -0.32, middle + 0.15)
-    box("cont", -0.55, middle - 0.08, -0.39, middle + 0.08)
-    box("m1", -0.6, middle - 0.13, -0.34, middle + 0.13)
-    rise(gate, -0.47, middle)
+    shift = GUARD if guard else 0.0
+    box("poly", -0.62 - shift, 0.34, -0.18, 0.34 + l)
+    box("poly", -0.62 - shift, middle - 0.15, -0.32 - shift, middle + 0.15)
+    box("cont", -0.55 - shift, middle - 0.08, -0.39 - shift, middle + 0.08)
+    box("m1", -0.6 - shift, middle - 0.13, -0.34 - shift, middle + 0.13)
+    rise(gate, -0.47 - shift, middle)
+
+    # Guard the near diffusion from the gate riser, from the VSS rail to past the gate
+    if guard:
+        xg = (frame * pya.DPoint(-0.42, 0)).x
+        top_end = tracks[TRACKS.split()[-1]] + 0.3 if kind == "n" else (frame * pya.DPoint(0, 0.34 + l + 0.1)).y
+        vwire("m1", xg, rail_edge["n"] - RAIL + 0.5, top_end, 0.26)
+        on_track("VSS", xg)
 
     # Near diffusion straight to the channel
     rise(drain, w / 2, 0.2)
@@ -361,9 +379,11 @@ def draw_row(x_start, y0):
             x += 1.2
             continue
         name, kind, drain, gate, source, w, l = fields
+        if name in GUARDED:
+            x += GUARD
         frame = pya.DCplxTrans(1, 0, kind == "n", x, n_ref if kind == "n" else p_ref)
         where[name] = x
-        x = draw_device(kind, drain, gate, source, float(w), float(l), x, frame)
+        x = draw_device(kind, drain, gate, source, float(w), float(l), x, frame, name in GUARDED)
     x_end = x
 
     # Rails, taps and the well

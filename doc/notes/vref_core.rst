@@ -52,3 +52,5 @@ Centring VREF at typical
 ------------------------
 
 With C_F 15, C_A 6 and C_B 45 units VREF was 624.5 mV at tt, 1.5 mV inside the 626 mV limit before any layout. At zero slope, VREF is (1 - C_A / C_F) times a bandgap voltage that the diodes fix, so only the ratio C_A / C_F centres it without spending the temperature coefficient. One unit of C_B moves VREF by 5.5 mV but tilts the curve by 1.5 mV over the range (about 34 ppm/C), and no small integer set gives both 620 mV and zero slope. C_F 16, C_A 6.5 and C_B 48 units, with the half unit of C_A drawn as a 5 um x 2.5 um cap_cmim, gave 620.2 mV to 620.8 mV from 0 C to 85 C (11.9 ppm/C) in the tempco bench at tt, against 19.9 ppm/C for C_F 15, C_A 6 and C_B 44.5 at 621.7 mV. A whole sign-off run of these schematics gave 11.9, 34.2 and 4.6 ppm/C at tt, slow and fast. With the core and the OTA extracted, the CI run of commit e216603 gave VREF of 618.6 mV at tt and 0.95, 23.7 and 3.2 ppm/C.
+
+Those extracted figures owed part of their flatness to the layout. The reset switch's gate lines coupled unequally onto the OTA output and the T-switch middle, and the charge this left on the sampled node varied with temperature (layout notes, section Line regulation on the extraction). With that coupling removed at commit bf886a8, the tempco bench on the extraction gives 14.19, 38.80 and 5.72 ppm/C at tt, slow and fast (``signoff sim signoff/vref.toml tempco --corner tt --samples 0 -j 1``, and likewise at slow and fast), against 12.08 ppm/C on the schematics at tt. The binding limit of 80 ppm/C is met at every corner. The stretch goal of 40 ppm/C is met at slow by only 1.2 ppm/C.

@@ -1,7 +1,7 @@
 Core layout
 ===========
 
-The layout of ``vref_core`` is drawn by ``layout/vref_core.py`` from the kit's PCells, one device at a time, with straight wires that the script places for this block alone. You build it with ``make build/gds/vref_core.gds``. The block is 200.6 um by 102.1 um (20,466 um²). The unit-capacitor array is on the upper left and the diode array on the upper right. One row of MOSFETs with its routing channel runs along the bottom, and the three decoupling capacitors are placed over the right half of that row.
+The layout of ``vref_core`` is drawn by ``layout/vref_core.py`` from the kit's PCells, one device at a time, with straight wires that the script places for this block alone. You build it with ``make build/gds/vref_core.gds``. The block is 205.5 um by 102.1 um (20,966 um²). The unit-capacitor array is on the upper left and the diode array on the upper right. One row of MOSFETs with its routing channel runs along the bottom, and the three decoupling capacitors are placed over the right half of that row.
 
 .. image:: ../vref_core_layout.png
 
@@ -35,12 +35,14 @@ Transistor row
 Every MOSFET is turned so that its gate runs along the row. NMOS devices are below the channel and PMOS devices above it, never one above the other, so that the Metal1 risers of two devices never share a column. Each device brings its gate (left), near diffusion (middle) and far diffusion (right side, or straight to its rail) to the Metal2 track of its net. The order from the left is:
 
 - the reset switch MR2 between two VSS shield risers,
-- the rest of the T-switch,
-- the bottom-plate switches,
+- the rest of the T-switch (MR1, a shield riser, MRS),
+- the bottom-plate switches and a shield riser,
 - the phase drivers, the boost inverter and MPRS,
 - the 12 feed units, with the two Q8 units and the four replica units placed in a mirrored order among the six Q1 units.
 
 N has the bottom track, with a VSS track above it. The complementary phase lines (``s1``/``s1b``, ``s2``/``s2b``, ``r``/``rb``) run side by side at the top of the channel. Because MR2 is at the left end, no phase line other than ``r`` and ``rb`` passes it. MR2N and MR2P have N on their far diffusion, so the riser of N keeps away from the gate risers of ``r`` and ``rb``, with the ``tr`` riser between them.
+
+The six devices of the T-switch (MR2, MR1 and MRS, listed in ``GUARDED``) have their gate contact 0.5 um further out than the other devices, and a VSS guard riser runs between the gate riser and the riser of the near diffusion, from the VSS rail to just past the gate. Together with the shield risers after MR1P and after MF2P, the guards keep ``out`` and ``tr`` coupled to ``r`` and ``rb`` by nearly equal amounts (section Line regulation on the extraction). If you add a device whose ``out`` or ``tr`` riser runs across the channel beside a gate riser of ``r`` or ``rb``, put a shield riser between them.
 
 Ports
 -----
@@ -64,18 +66,18 @@ out       Metal2      left end of its channel track
 Verification
 ------------
 
-``signoff run signoff/vref_core.toml -j 2`` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and the row ``core_out`` on the extracted netlist. Its bench ``benches/core_out.sp`` closes the core with ``vref_ota`` (its schematic). The biases come from current sources into diode-connected kit devices (250 nA for ``vbp`` and ``vbn``, 80 nA into the triode-and-cascode replica for ``vbc``). The phases have a 4 us cycle, a 1 us reset and a 3 us amplify phase as the sequencer gives them, with 10 ns between them, fed through 1 kOhm with 5 ns edges. The figure is the OTA output at the end of the third amplify phase. This is the core deck with ideal bias currents.
+``signoff run signoff/vref_core.toml -j 2`` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and the row ``core_out`` on the extracted netlist. Its bench ``benches/core_out.sp`` closes the core with ``vref_ota`` (its schematic). The biases come from current sources into diode-connected kit devices (250 nA for ``vbp`` and ``vbn``, 80 nA into the triode-and-cascode replica for ``vbc``). The phases have a 4 us cycle, a 1 us reset and a 3 us amplify phase as the sequencer gives them, with 10 ns between them, fed through 1 kOhm with 5 ns edges. The figure is the OTA output at the end of the third hold phase (11.5 us), where the sequencer's ph3 falls 0.5 us before the amplify phase ends and VREF is taken. The deck has no hold stage. This is the core deck with ideal bias currents.
 
 =====================  ============  ============  ============
 Figure                 tt            slow          fast
 =====================  ============  ============  ============
-core_out, extracted    618.80 mV     625.21 mV     608.82 mV
+core_out, extracted    619.61 mV     625.28 mV     611.12 mV
 core_out, schematic    620.20 mV     625.77 mV     611.65 mV
 =====================  ============  ============  ============
 
-The figures come from ``signoff sim signoff/vref_core.toml core --corner tt,slow,fast --samples 0``, with and without ``--schematic``. Until commit 3a04c58 the deck still drove the first phase plan (a 1.5 us reset and a 2.5 us amplify phase), which gave 619.06, 625.63 and 609.06 mV extracted; the sequencer had moved to a 1 us reset when the amplify phase was started a clock before the hold (core notes, ripple at the slow corner). The row holds between 600 mV and 640 mV. DRC reports no errors, LVS matches 205 devices and 9 ports, and the extraction holds 1231 fF of wiring capacitance.
+The extracted figures come from ``signoff run signoff/vref_core.toml -j 1`` at commit bf886a8, and the schematic ones from ``signoff sim signoff/vref_core.toml core --corner tt,slow,fast --samples 0 --schematic`` on the same deck. Until commit bf886a8 the figure was read at the end of the third amplify phase (11.95 us), where VREF is not taken. In this deck the OTA output does not move between the end of the hold and the end of amplify, so both times give the same value within 0.01 mV, on the schematic and on the extraction of commit 129a494 (618.80, 625.21 and 608.82 mV). The extracted figures rose with the guarded reset switches of commit bf886a8, by 0.81 mV at tt and 2.30 mV at the fast corner, because less charge from ``r`` and ``rb`` now reaches ``out`` and ``tr``. Until commit 3a04c58 the deck still drove the first phase plan (a 1.5 us reset and a 2.5 us amplify phase), which gave 619.06, 625.63 and 609.06 mV extracted; the sequencer had moved to a 1 us reset when the amplify phase was started a clock before the hold (core notes, ripple at the slow corner). The row holds between 600 mV and 640 mV. DRC reports no errors, LVS matches 205 devices and 9 ports, and the extraction holds 1252 fF of wiring capacitance (1231 fF before the guards).
 
-The coupling from N in the extracted netlist is listed below. It comes from ``signoff extract signoff/vref_core.toml vref_core``.
+The coupling from N in the extracted netlist is listed below. It comes from ``signoff extract signoff/vref_core.toml vref_core`` at commit bf886a8.
 
 =========  ===========
 Net        Coupling
@@ -85,11 +87,11 @@ ba         4.27 fF
 bb         29.08 fF
 s1, s1b    0
 s2, s2b    0
-r          0.062 fF
-rb         0.056 fF
-out        0.004 fF
-tr         1.39 fF
-VSS        52.2 fF
+r          0.047 fF
+rb         0.046 fF
+out        0.003 fF
+tr         1.38 fF
+VSS        52.4 fF
 =========  ===========
 
 Per unit, the bottom-plate coupling is 0.625 fF for C_F, 0.606 fF for C_B and 0.656 fF for C_A, whose half unit has more edge for its area.
@@ -107,4 +109,45 @@ With the top plates strapped to their neighbours on TopMetal1, the coupling from
 Line regulation on the extraction
 ---------------------------------
 
-With the core and the OTA extracted, the line bench gave 5.96, 4.51 and 3.60 mV/V at tt, slow and fast in the CI run of commit e216603, against 0.42 to 0.82 mV/V on the schematics of the same design. The row (at most 10 mV/V) is still met. A supply step reaches VREF through charge that depends on VDDA, for example the phase drivers' edges coupling onto N or onto a bottom plate while it floats, but the extracted coupling from the phase lines to N is below 0.1 fF. The cause has not been found yet.
+With the core and the OTA extracted, the line bench gave 5.96, 4.51 and 3.60 mV/V at tt, slow and fast in the CI run of commit e216603, against 0.42 to 0.82 mV/V on the schematics of the same design. At commit 129a494 it gave 5.97 mV/V at tt, against 0.43 mV/V on the schematics (``signoff sim signoff/vref.toml line --corner tt --samples 0 -j 1``, with ``--schematic`` for the second).
+
+The cause was unequal coupling from the reset switch's gate lines onto ``out`` and ``tr``. Each time the reset switch opens, ``r`` falls and ``rb`` rises by VDDA, so a node coupled equally to both gets no net charge, while any difference between the two couplings puts a charge in proportion to VDDA on the node that is being sampled. The extraction of commit 129a494 gave ``out`` 1.04 fF to ``rb`` against 0.49 fF to ``r``, and ``tr`` 1.47 fF to ``rb`` against 0.67 fF to ``r``. On a copy of that run with the 26 extracted capacitors that touch ``out`` or ``tr`` deleted, the figure fell to 0.01 mV/V (copy the run folder with ``run.sp``, ``cells.spice`` and the configuration's ``spice/.spiceinit``, edit ``cells.spice`` and run ``ngspice -b run.sp`` there). Trial layouts, each extracted with ``signoff extract signoff/vref_core.toml vref_core``, found three sources of the difference:
+
+- The far-diffusion riser of MF2P (``out``) ran across the channel 0.8 um from the gate riser of MIRN (``rb``). A VSS shield riser between them brought ``out`` to ``rb`` from 1.04 fF to 0.19 fF.
+- The far-diffusion riser of MR1P (``tr``) ran across the channel 0.8 um from the gate riser of MRSN (``rb``). A shield riser there brought ``tr`` to ``rb`` from 1.47 fF to 0.58 fF.
+- In every switch, the gate riser runs 0.36 um (NMOS) or 0.51 um (PMOS) from the riser of the near diffusion. The NMOS gate risers cross the whole channel and the PMOS ones are short, so MR2N and MR1N coupled ``tr`` and ``out`` to ``r`` more than MR2P and MR1P coupled them to ``rb``. Swapping the diffusions of MR1 only moved the difference from ``out`` to ``tr``.
+
+The fix is the two shield risers and a VSS guard riser inside each of the six T-switch devices, between the gate riser and the near diffusion (section Transistor row). The block became 4.9 um wider. The coupling at commit bf886a8 is listed below, in femtofarads.
+
+========  ============  =============  ============  =============
+Net       r, 129a494    rb, 129a494    r, bf886a8    rb, bf886a8
+========  ============  =============  ============  =============
+out       0.487         1.037          0.053         0.093
+tr        0.666         1.465          0.128         0.110
+inn       0.062         0.056          0.047         0.046
+========  ============  =============  ============  =============
+
+With the core and the OTA extracted, the line bench then gave the figures below (``signoff sim signoff/vref.toml line --corner CORNER --samples 0 -j 1`` at commit bf886a8). The schematic figure comes from the same command with ``--schematic``. The schematics do not change on this commit.
+
+=====================  ============  ============  ============
+Line regulation        tt            slow          fast
+=====================  ============  ============  ============
+extracted, 129a494     5.97 mV/V
+extracted, bf886a8     1.06 mV/V     0.16 mV/V     0.51 mV/V
+schematic              0.43 mV/V
+=====================  ============  ============  ============
+
+The charge from the unequal coupling had also moved VREF and flattened its temperature curve. At tt the guards raised VREF in the startup bench from 618.62 mV to 619.67 mV, and the temperature coefficient from 0.87 ppm/C to 14.19 ppm/C, near the schematic's 12.08 ppm/C. VREF now rises by 0.73 mV more at 0 C and 1.47 mV more at 85 C.
+
+=======================  ============  ============  ============
+Figure at tt             129a494       bf886a8       schematic
+=======================  ============  ============  ============
+VREF, startup bench      618.62 mV     619.67 mV
+VREF at 0 C, tempco      618.59 mV     619.32 mV     620.20 mV
+VREF at 85 C, tempco     618.60 mV     620.07 mV     620.84 mV
+temperature coefficient  0.87 ppm/C    14.19 ppm/C   12.08 ppm/C
+=======================  ============  ============  ============
+
+The figures of commit bf886a8 come from ``signoff sim signoff/vref.toml startup --corner tt --samples 0 -j 1`` and ``signoff sim signoff/vref.toml tempco --corner tt --samples 0 -j 1``, the schematic ones from the tempco command with ``--schematic``. Those of commit 129a494 come from copies of the same run folders with that commit's extracted core in ``cells.spice``. At the slow and fast corners the tempco bench gave 38.80 and 5.72 ppm/C at commit bf886a8 (``--corner slow``, ``--corner fast``).
+
+The extraction at tt is still 0.63 mV/V above the schematic, and it still comes through ``out`` and ``tr``. On copies of the tt run of commit bf886a8, deleting the 26 capacitors that touch ``out`` or ``tr`` gave 0.11 mV/V, and deleting only the four from ``out`` and ``tr`` to ``r`` and ``rb`` gave 0.66 mV/V. Deleting those from ``out`` to the phase lines ``s1``, ``s1b``, ``s2`` and ``s2b``, or from ``out`` and ``tr`` to VDDA, left 1.07 mV/V. The rest of the difference has not been traced.

@@ -14,7 +14,7 @@
 alter vvdd dc=1.08
 alter ven pulse = [ 0 1.08 1u 5n 5n 1 2 ]
 alter vclk pulse = [ 0 1.08 0.5u 5n 5n 0.495u 1u ]
-tran 10n 28u
+tran 10n 31u
 wrdata line_low.txt v(VREF) v(VDD)
 destroy all
 * reset first, because d_cosim keeps the sequencer's state from the last run
@@ -22,7 +22,7 @@ reset
 alter vvdd dc=1.32
 alter ven pulse = [ 0 1.32 1u 5n 5n 1 2 ]
 alter vclk pulse = [ 0 1.32 0.5u 5n 5n 0.495u 1u ]
-tran 10n 28u
+tran 10n 31u
 wrdata line_high.txt v(VREF) v(VDD)
 * Record the run time for the time table
 shell sh $ROOT/benches/run_time.sh

@@ -8,7 +8,7 @@ from .post import TEMPERATURES
 from .waveform import MeasureError
 
 # Record of each run, three whole cycles past READY
-STOP_US = 28
+STOP_US = 31
 
 
 def run(corner):

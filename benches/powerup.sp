@@ -14,9 +14,10 @@ ren VDD EN 1k
 vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)
 rclk clk_src CLK 1k
 
+* Record three whole cycles past READY, which rises last at the slow corner (35.5 us)
 .save v(VREF) v(READY)
 .control
-tran 10n 46u
+tran 10n 48u
 wrdata powerup.txt v(VREF) v(READY)
 * Record the run time for the time table
 shell sh $ROOT/benches/run_time.sh

@@ -11,8 +11,8 @@
 .option klu
 
 * Supply on, off for 5 us from 21.5 us, back in 10 us
-* READY rises at 18.5 us at every corner, so the supply falls from 20.5 us. The record ends 3.5 us
-* after READY rises again at the slow corner, the last to do so.
+* READY rises at 18.5 us at every corner, so the supply falls from 20.5 us. The record ends three
+* whole cycles after READY rises again at the slow corner (61.5 us), the last to do so.
 vvdd VDD 0 PWL(0 {vdd} 20.5u {vdd} 21.5u 0 26.5u 0 36.5u {vdd})
 ren VDD EN 1k
 vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)

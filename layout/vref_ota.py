@@ -13,12 +13,12 @@ DUMMY_N = ("VSS", "VSS"), ("VSS",)
 DUMMY_P = ("VDDA", "VDDA"), ("VDDA",)
 UNITS = ("VSS",) + ("vbn",) * 4 + ("VSS",)
 ROWS = [
-    # Tail units MT1 to MT4 and boost units MB1 to MB8, centroid in the middle row
+    # Tail units MT1 to MT6 and boost units MB1 to MB6, two of each in every row
     (None, [("n", 1, 10, ("VSS", "VSS", "tb", "VSS", "tail", "VSS", "VSS"), UNITS)]),
-    ("gate", [("n", 1, 10, ("VSS", "VSS", "tb", "VSS", "tb", "VSS", "VSS"), UNITS)]),
+    ("gate", [("n", 1, 10, ("VSS", "VSS", "tail", "VSS", "tb", "VSS", "VSS"), UNITS)]),
     ("rail", [("n", 1, 10, ("VSS", "VSS", "tail", "VSS", "tb", "VSS", "VSS"), UNITS)]),
 
-    # Input pair M1 M2 M2 M1, boost switch, sink mirror and cascodes
+    # Input pair M1 M2 M2 M1, boost switch, sink mirror, cascodes and the compensation units MK1 to MK3
     (None, [
         ("n", 4, 1, *DUMMY_N),
         ("n", 4, 1, ("a", "tail", "b", "tail", "a"), ("inp", "inn", "inn", "inp")),
@@ -36,10 +36,11 @@ ROWS = [
         ("p", 1, 1, ("c", "VDDA", "b"), ("b", "b")),
         ("p", 1, 1, ("c", "VDDA", "c"), ("b", "b")),
         ("p", 1, 1, *DUMMY_P),
+        ("p", 2, 10, ("boost",) * 4, ("vbp",) * 3),
     ]),
 
-    # Sink cascode bias, boost inverter and share switches, then the shares MX1 and MX2 at the middle
-    # of the boost shares MXA1 to MXA3 and MXB1 to MXB3 in mirror order, with MPB as the left dummy
+    # Sink cascode bias, boost inverter and share switches, then the fixed shares MX1 to MX4 at the
+    # ends and the middle, the boost shares MXA1, MXA2, MXB1 and MXB2 between them, MPB as the left dummy
     (None, [
         ("n", 0.5, 10, ("VSS", "vnc"), ("vnc",)),
         ("n", 0.3, 0.13, ("VSS", "boost_b"), ("boost",)),
@@ -49,14 +50,14 @@ ROWS = [
         ("p", 1, 0.13, ("a", "xa"), ("boost_b",)),
         ("p", 1, 0.13, ("xb", "b"), ("boost_b",)),
         ("p", 2, 10, ("vnc", "VDDA"), ("vbp",)),
-        ("p", 2, 10, ("xa", "VDDA", "xb", "VDDA", "a"), ("vbp",) * 4),
-        ("p", 2, 10, ("b", "VDDA", "xa", "VDDA", "xb"), ("vbp",) * 4),
+        ("p", 2, 10, ("a", "VDDA", "xa", "VDDA", "b"), ("vbp",) * 4),
+        ("p", 2, 10, ("b", "VDDA", "xb", "VDDA", "a"), ("vbp",) * 4),
         ("p", 2, 10, *DUMMY_P),
     ]),
 ]
 
 # Metal3 lines that join the rows, in the channel and along the left edge
-CHANNEL = ["boost", "tail", "tb", "vnc", "a", "b", "vbn", "VDDA"]
+CHANNEL = ["boost", "tail", "tb", "vnc", "a", "b", "vbn", "vbp", "VDDA"]
 EDGE = ["VSS"]
 
 # Port labels: net, row, side of the row

@@ -49,7 +49,7 @@ def unity_frequency(frequency, loop):
 # Operating-point bounds of the loop-gain deck
 OUTPUT_RANGE = (0.3, 0.9)  # out and N, volts
 VREF_OFFSET = 0.05  # VREF against out, volts
-OTA_UNITS = {False: 11, True: 25}  # OTA supply current in bias units, boost low and high
+OTA_UNITS = {False: 13, True: 25}  # OTA supply current in bias units, boost low and high
 OTA_FACTOR = 1.5
 POINT = ("out_v", "n_v", "vref_v", "ota_ua", "unit_na")
 
@@ -79,8 +79,8 @@ def check_point(point, boosted):
     """Fail where the operating point is not the one the circuit is designed for.
 
     The OTA draws its tail, three times the excess of each half current over its fixed share in
-    the two mirror outputs, and one unit for the cascode bias. That is 11 bias units with boost low
-    (tail 4) and 25 with boost high (tail 12, fixed share 4 a side).
+    the two mirror outputs, and one unit for the cascode bias. That is 13 bias units with boost low
+    (tail 6, fixed share 2 a side) and 25 with boost high (tail 12, fixed share 4 a side).
     """
     low, high = OUTPUT_RANGE
     for name in ("out_v", "n_v"):

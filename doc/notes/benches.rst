@@ -48,10 +48,10 @@ Quantity                   Bound
 =========================  ==============================================================
 out and N                  0.3 V to 0.9 V
 VREF                       within 50 mV of out
-OTA supply current         within a factor of 1.5 of 11 bias units idle, 25 units boosted
+OTA supply current         within a factor of 1.5 of 13 bias units idle, 25 units boosted
 =========================  ==============================================================
 
-The OTA draws its tail (four units idle, twelve boosted), three times the excess of each half current over its fixed share in the two mirror outputs (one unit idle, four boosted), and one unit for its cascode bias. Counting in bias units takes the spread of the unit current over the corners out of the bound, so a boost that does not switch, or one that stays on, fails at every corner. The tail itself cannot be probed, because the OTA is simulated from its extracted layout and its devices are renumbered. A transient operating point (see above) leaves out or VREF far from these bounds and is caught the same way.
+The OTA draws its tail (six units idle, twelve boosted), three times the excess of each half current over its fixed share in the two mirror outputs (the share is two units idle and four boosted, the excess one unit idle and two boosted), and one unit for its cascode bias. Counting in bias units takes the spread of the unit current over the corners out of the bound, so a boost that does not switch, or one that stays on, fails at every corner. The tail itself cannot be probed, because the OTA is simulated from its extracted layout and its devices are renumbered. A transient operating point (see above) leaves out or VREF far from these bounds and is caught the same way.
 
 ``signoff sim signoff/vref.toml loopgain --corner tt,slow,fast --samples 0`` gives, with the core and the OTA from their extracted layouts and the OTA's mirror devices 1 um long (commit 7143658 and after):
 

@@ -52,3 +52,68 @@ Centring VREF at typical
 ------------------------
 
 With C_F 15, C_A 6 and C_B 45 units VREF was 624.5 mV at tt, 1.5 mV inside the 626 mV limit before any layout. At zero slope, VREF is (1 - C_A / C_F) times a bandgap voltage that the diodes fix, so only the ratio C_A / C_F centres it without spending the temperature coefficient. One unit of C_B moves VREF by 5.5 mV but tilts the curve by 1.5 mV over the range (about 34 ppm/C), and no small integer set gives both 620 mV and zero slope. C_F 16, C_A 6.5 and C_B 48 units, with the half unit of C_A drawn as a 5 um x 2.5 um cap_cmim, gave 620.2 mV to 620.8 mV from 0 C to 85 C (11.9 ppm/C) in the tempco bench at tt, against 19.9 ppm/C for C_F 15, C_A 6 and C_B 44.5 at 621.7 mV. A whole sign-off run of these schematics gave 11.9, 34.2 and 4.6 ppm/C at tt, slow and fast. With the core and the OTA extracted, the CI run of commit e216603 gave VREF of 618.6 mV at tt and 0.95, 23.7 and 3.2 ppm/C.
+
+Hold settling at the slow corner
+--------------------------------
+
+At ss, 1.08 V and 0 C VREF needed five cycles after boost ended to settle, and the first cycle mean after READY was 1.5 mV below the final value. The probe was a copy of the slow start-up run (``signoff sim signoff/vref.toml startup --corner slow --samples 0 -j 1``, commit 129a494) with its transient lengthened to 50 us and out, N, inp, vbp, vbn, VDDA, the stack middle and the OTA's inner nodes saved. Cycles run from one rising edge of ph1 to the next, READY rises at 19.51 us and boost falls at 15.51 us.
+
+=========  ==================  =======================
+Cycle      Cycle mean of VREF  VREF at the end of hold
+=========  ==================  =======================
+11.51 us   610.14 mV           621.06 mV (boosted)
+15.51 us   620.16 mV           619.18 mV
+19.51 us   619.63 mV           620.88 mV
+23.51 us   620.82 mV           621.24 mV
+27.51 us   621.08 mV           621.32 mV
+31.51 us   621.13 mV           621.33 mV
+35.51 us   621.14 mV           621.33 mV
+=========  ==================  =======================
+
+Two causes add up.
+
+Each hold left 0.21 of the error it started with, a time constant of 0.96 us in the 1.5 us window. The stacked hold switch had about 65 kOhm between out and VREF (the voltage across it over the current into the 4.4 pF on VREF), because at mid-rail its NMOS is nearly off and its PMOS has little overdrive there. That alone is 0.29 us. The rest came from the idle OTA, whose loop in the hold phase crossed unity at 0.233 MHz (a copy of the loopgain deck's slow run with the extracted OTA and the hold stage of commit 129a494 put back). The output moved by a few millivolts at most in a hold, far from slewing, and the hold phase margin of 106 deg left no other pole near that crossover. The comparator moves VREF by about 0.4 mV at each clock edge, but the same kicks come every cycle, so they set the ripple and not the convergence.
+
+The first idle cycle also started from a wrong target. When boost falls, the share switches of the OTA and the start-up switch of the core's replica feed open, and the nine vbp units behind them see their drains rise to VDDA. Their channels take more charge, which pulls vbp towards VDDA. VDDA - vbp fell from 538.6 mV to 522.0 mV, vbn fell by 18.7 mV through the eight boost tail units in the same way, and both recovered with a time constant near 0.63 us. At the end of that cycle's reset phase VDDA - vbp was still 4.1 mV short, and inp rose by 1.1 mV during the amplify phase, so that cycle's output was 2.85 mV low (617.43 mV against 620.28 mV just before the hold). This is the drop after the first idle cycle, and the slow hold then carried it over several cycles. The boosted and the idle settled values differ by only 0.27 mV there (VREF at the end of the last boosted hold against the settled value).
+
+Three changes fix both:
+
+- The OTA's idle tail has six units in place of four, and each fixed share two units in place of one, so the excess through each mirror diode and each output branch stays at one unit while the input pair's transconductance rises by half. With boost high the OTA keeps its twelve tail units and four shares a side (two fixed, two switched), so its boosted state is unchanged. It draws two bias units more when idle (3.32 uA at tt against 2.81 uA).
+- Three vbp units with source and drain on boost (MK1 to MK3) are inverted like the shares while boost is high. When boost falls, their channels empty and return to vbp about the charge that the shares take. Fewer switched units (four shares and six boost tail units in place of six and eight) leave less to cancel.
+- The OTA-side gates of the hold stack are four times wider (MH1N 2 um, MH1P 4 um). The hold-side gates keep their size, because their injection lands on VREF. Widening both to 1 um and 2 um as well settled 0.005 mV closer in the second cycle after READY but raised the ripple at the fast corner from 1.41 mV to 1.69 mV, in 40 us to 50 us copies of the start-up runs.
+
+Copies of the start-up runs on commit 4318cd8 (``signoff sim signoff/vref.toml startup --corner CORNER --samples 0``), each lengthened to 50 us, give these cycle means of VREF after READY. The final value is the mean of the last whole cycle.
+
+===========================  ==========  ==========  ==========
+Cycle after READY            tt          slow        fast
+===========================  ==========  ==========  ==========
+First                        618.855 mV  621.519 mV  616.334 mV
+Second                       618.764 mV  621.692 mV  616.243 mV
+Third                        618.761 mV  621.712 mV  616.240 mV
+Fourth                       618.761 mV  621.714 mV  616.240 mV
+Fifth to seventh             618.761 mV  621.714 mV  616.240 mV
+Largest distance from final  0.094 mV    0.195 mV    0.094 mV
+===========================  ==========  ==========  ==========
+
+From the second cycle after READY on, consecutive cycle means differ by at most 0.020 mV at every corner. At the slow corner each hold now leaves 0.12 of the error it starts with (VREF at the end of the holds 621.631, 621.896, 621.927 and 621.931 mV), and the hold-phase loop crosses unity at 0.330 MHz in place of 0.233 MHz (loopgain deck). The first idle cycle's output is 0.35 mV low at the slow corner and 0.13 mV and 0.16 mV high at tt and at the fast corner, because the compensation follows the shares' charge only roughly across the corners. The hold still does not settle to 0.1 % of its error within one window. That would take a time constant near 0.2 us, more than three times the present transconductance or a much smaller hold load, and the supply current leaves no room for the former.
+
+The other figures on commit 4318cd8, all from the extracted core and OTA, are in this table. Start-up, ripple and VREF come from ``signoff sim signoff/vref.toml startup --corner CORNER --samples 0`` (at tt with ``--at vdd=1.2 --at temp=27``), the crossings from the same run of the slow and the fast corner, the temperature coefficient from ``tempco``, line regulation from ``line``, the phase margins from ``loopgain --corner tt,slow,fast`` and the supply current from ``supply --corner tt`` after ``make flow``.
+
+=================================  ==========  ==========  ==========
+Figure                             tt          slow        fast
+=================================  ==========  ==========  ==========
+VREF (startup bench)               618.76 mV   621.70 mV   616.24 mV
+Start-up                           8.70 us     13.07 us    5.84 us
+Ripple                             1.02 mV     0.78 mV     1.42 mV
+Temperature coefficient            0.88 ppm/C  18.8 ppm/C  2.00 ppm/C
+Line regulation                    5.98 mV/V   5.52 mV/V   3.42 mV/V
+Phase margin, reset                78.0 deg    82.4 deg    73.7 deg
+Phase margin, amplify              74.5 deg    79.1 deg    69.7 deg
+Phase margin, hold                 103.9 deg   107.2 deg   99.7 deg
+Phase margin, reset, boost high    67.7 deg    73.7 deg    63.3 deg
+Phase margin, amplify, boost high  64.7 deg    71.3 deg    59.8 deg
+Phase margin, hold, boost high     112.0 deg   115.2 deg   105.8 deg
+Enabled supply current             7.89 uA
+=================================  ==========  ==========  ==========
+
+At ss, 1.32 V and 85 C the ripple is 1.13 mV, and at ff, 1.08 V and 0 C start-up takes 8.53 us. The supply current rose by 0.51 uA with the two idle tail units and the two fixed share units, which leaves 0.11 uA to the 8 uA limit.

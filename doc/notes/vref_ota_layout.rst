@@ -17,21 +17,23 @@ The rows are listed from the bottom up.
 ==========================  ==================================================================
 Row                         Devices
 ==========================  ==================================================================
-Tail, three rows            MT1 to MT4 and MB1 to MB8 as pairs of 1 um by 10 um units that
-                            share a drain. The MT pairs sit at the right of the bottom row and
-                            the left of the top row, so both groups have their centroid in the
-                            middle row.
+Tail, three rows            MT1 to MT6 and MB1 to MB6 as pairs of 1 um by 10 um units that
+                            share a drain, one MT pair and one MB pair in each row. The MT
+                            pair sits at the right of the bottom row and at the left of the
+                            middle and top rows.
 Input and sink              M1 M2 M2 M1 on one diffusion, MS1, MD3 beside MO3, and MC3.
 PMOS mirror                 MC1, then each side of the nonlinear mirror as MO MO MD MO, the
-                            other side its mirror image.
+                            other side its mirror image, and at the right end the boost
+                            compensation units MK1 to MK3 on one diffusion.
 Long PMOS                   MNB and MIBN, then MIBP, the share switches MSA and MSB, MPB, and
                             the eight 2 um by 10 um share units on two diffusions of four
-                            fingers (MXA MXB MXB MX1 and MX2 MXA MXA MXB).
+                            fingers (MX1 MXA MXA MX2 and MX4 MXB MXB MX3).
 ==========================  ==================================================================
 
-The two diffusions of the share units are mirror images, so every unit of the inverting side
-faces its counterpart across the middle of the row, where MX1 and MX2 meet. Each side holds one
-fixed share and three boost shares, and both sides have their centroid in the middle. The units
+Each side holds two fixed shares and two boost shares. The fixed shares stand at the ends of
+both diffusions (MX1 and MX3 at the outer ends, MX2 and MX4 where the diffusions meet), so both
+sides have their fixed shares centred in the middle of the row. The boost shares of each side
+sit together inside one diffusion, because they carry current only while boost is high. The units
 of a diffusion alternate drain and VDDA strips, so a shared drain strip always serves two units
 of one net. The long PMOS row is 126 um long and sets the width of the block.
 
@@ -47,7 +49,7 @@ it, and each PMOS group sits in one NWell with one pSD over all of its fingers.
 Source and drain strips run down on Metal1 to the Metal2 tracks of their nets, and gates are
 contacted above the diffusion and lifted to their own tracks. Diodes and dummies are tied to
 their strips on Metal1. Metal3 lines in the gap between the sink mirror and the PMOS mirror
-join boost, tail, tb, vnc, a, b, vbn and VDDA across the rows, and one line along the left edge
+join boost, tail, tb, vnc, a, b, vbn, vbp and VDDA across the rows, and one line along the left edge
 joins the VSS rails. The inverter output boost_b has a strip track (MIBN and MIBP) and a gate
 track (MSA and MSB) in the long PMOS row, and a short Metal3 riser between MIBP and MSA joins
 the two.
@@ -74,41 +76,40 @@ out      out track of the input row
 Results
 -------
 
-The figures at the three corners come from ``signoff sim signoff/vref_ota.toml ota_open --corner
-tt,slow,fast --samples 0 -j 3`` (extracted) and the same with ``--schematic``, on the OTA with its
-mirror devices MD1, MO1, MD2 and MO2 1 um long (commit 7143658 and after; the bench notes give the
-reason, in the section on the boosted amplify margin). Shortening them moved no other device, and
-the block kept its size.
+The figures at the three corners come from ``signoff run signoff/vref_ota.toml -j 2`` (extracted)
+and ``signoff sim signoff/vref_ota.toml ota_open --corner tt,slow,fast --samples 0 -j 1
+--schematic``, on the OTA with a tail of six units, fixed shares of two units a side and the boost
+compensation units MK1 to MK3 (commit 4318cd8). The core notes give the reason, in the section on
+hold settling at the slow corner.
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          slow        fast
 =====================================  ==========  ==========  ==========
-Open-loop gain, extracted              65.86 dB    66.16 dB    64.59 dB
-Open-loop gain, schematic              65.86 dB    66.16 dB    64.59 dB
-Gain with boost high, extracted        61.69 dB    62.06 dB    61.11 dB
-Gain with boost high, schematic        61.69 dB    62.06 dB    61.11 dB
+Open-loop gain, extracted              68.58 dB    69.03 dB    67.28 dB
+Open-loop gain, schematic              68.58 dB    69.03 dB    67.28 dB
+Gain with boost high, extracted        61.68 dB    62.05 dB    61.08 dB
+Gain with boost high, schematic        61.68 dB    62.05 dB    61.08 dB
 Input common mode                      0.629 V     0.672 V     0.541 V
-OTA supply current                     2.81 uA     2.21 uA     3.96 uA
-OTA supply current, boost high         6.29 uA     4.90 uA     8.86 uA
+OTA supply current                     3.32 uA     2.60 uA     4.67 uA
+OTA supply current, boost high         6.29 uA     4.91 uA     8.86 uA
 =====================================  ==========  ==========  ==========
 
 The crossings of the supply and temperature range come from
 ``signoff sim signoff/vref_ota.toml ota_open -j 1 --corner fast --at vdd=1.08 --at temp=0`` and
-``--corner slow --at vdd=1.32 --at temp=85``, extracted, on the 1 um mirrors. The schematic was
-not run again at the crossings; with the 2 um mirrors its figures there agreed with the extracted
-ones to 0.01 dB.
+``--corner slow --at vdd=1.32 --at temp=85``, extracted, on the same commit. The schematic was
+not run at the crossings.
 
 =====================================  ==================  ==================
 Figure                                 ff, 1.08 V, 0 C     ss, 1.32 V, 85 C
 =====================================  ==================  ==================
-Open-loop gain                         66.51 dB            63.63 dB
-Gain with boost high                   60.94 dB            61.41 dB
-OTA supply current                     2.96 uA             2.98 uA
+Open-loop gain                         68.94 dB            66.60 dB
+Gain with boost high                   60.91 dB            61.41 dB
+OTA supply current                     3.52 uA             3.48 uA
 OTA supply current, boost high         6.68 uA             6.57 uA
 =====================================  ==================  ==================
 
-The block measures 126.32 um by 32.35 um (4086 um2). The kit's DRC deck finds no violation,
-LVS matches 37 devices and 9 ports, and the extraction adds 196.2 fF of wiring capacitance.
+The block measures 126.32 um by 33.55 um (4238 um2). The kit's DRC deck finds no violation,
+LVS matches 40 devices and 9 ports, and the extraction adds 217.6 fF of wiring capacitance.
 
 Open-loop testbench
 -------------------

@@ -53,28 +53,28 @@ OTA supply current         within a factor of 1.5 of 13 bias units idle, 25 unit
 
 The OTA draws its tail (six units idle, twelve boosted), three times the excess of each half current over its fixed share in the two mirror outputs (the share is two units idle and four boosted, the excess one unit idle and two boosted), and one unit for its cascode bias. Counting in bias units takes the spread of the unit current over the corners out of the bound, so a boost that does not switch, or one that stays on, fails at every corner. The tail itself cannot be probed, because the OTA is simulated from its extracted layout and its devices are renumbered. A transient operating point (see above) leaves out or VREF far from these bounds and is caught the same way.
 
-``signoff sim signoff/vref.toml loopgain --corner tt,slow,fast --samples 0`` gives, with the core and the OTA from their extracted layouts and the OTA's mirror devices 1 um long (commit 7143658 and after):
+``signoff sim signoff/vref.toml loopgain --corner tt,slow,fast --samples 0`` gives, with the core and the OTA from their extracted layouts, the OTA's mirror devices 1 um long and its idle tail of six units (commit 4318cd8):
 
 =============================  ======  ======  ======
 Figure                         tt      slow    fast
 =============================  ======  ======  ======
-pm_reset_deg                   88.3    92.1    84.1
-pm_amplify_deg                 84.9    88.9    80.4
-pm_hold_deg                    103.2   106.4   98.6
-pm_reset_boost_deg             68.7    75.1    64.1
-pm_amplify_boost_deg           65.3    72.4    60.3
-pm_hold_boost_deg              119.0   123.2   109.0
-ugf_amplify_boost_mhz          8.40    7.38    10.10
+pm_reset_deg                   78.0    82.4    73.7
+pm_amplify_deg                 74.5    79.1    69.7
+pm_hold_deg                    103.9   107.2   99.7
+pm_reset_boost_deg             67.7    73.7    63.3
+pm_amplify_boost_deg           64.7    71.3    59.8
+pm_hold_boost_deg              112.0   115.2   105.8
+ugf_amplify_boost_mhz          8.29    7.25    9.96
 out_amplify_boost_v            0.667   0.707   0.583
 vref_amplify_boost_v           0.667   0.707   0.591
-OTA current idle (units)       9.7     9.5     10.0
+OTA current idle (units)       11.5    11.2    11.8
 OTA current boosted (units)    22.1    21.5    22.7
 =============================  ======  ======  ======
 
 Boosted amplify margin at the fast corner
 -----------------------------------------
 
-With the mirror devices MD1, MO1, MD2 and MO2 2 um long, the same run gave a boosted amplify margin of 53.2 degrees at the fast corner (57.9 at tt, 64.9 at slow), below the row's 55, and 44.8 degrees with ``--schematic``, with the crossover at 16.7 MHz against 8.0 MHz with boost low. Cause: the boost shares hold the mirror diodes near their idle current, so the poles at the mirror nodes (near 7 MHz at that current, from the 2 um gate area) stay where they are with boost low while the gm of the input pair triples, and the crossover moves up to them. Fix: the four mirror devices are 1 um long in the schematic and the layout, which halves their gate capacitance and so roughly doubles the frequency of those poles; the margins are those of the table above, and the boosted gain still meets its row in the OTA's own configuration. The run takes 26 s of CPU at tt.
+With the mirror devices MD1, MO1, MD2 and MO2 2 um long, the same run gave a boosted amplify margin of 53.2 degrees at the fast corner (57.9 at tt, 64.9 at slow), below the row's 55, and 44.8 degrees with ``--schematic``, with the crossover at 16.7 MHz against 8.0 MHz with boost low. Cause: the boost shares hold the mirror diodes near their idle current, so the poles at the mirror nodes (near 7 MHz at that current, from the 2 um gate area) stay where they are with boost low while the gm of the input pair triples, and the crossover moves up to them. Fix: the four mirror devices are 1 um long in the schematic and the layout, which halves their gate capacitance and so roughly doubles the frequency of those poles. On commit 7143658 the boosted amplify margin was then 65.3, 72.4 and 60.3 degrees at tt, slow and fast, and the boosted gain still meets its row in the OTA's own configuration. The run takes 26 s of CPU at tt.
 
 Supply dropout bench
 --------------------

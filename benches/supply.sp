@@ -11,6 +11,9 @@
 * because under KLU their operating points failed in some runs.
 .option klu
 
+* Solve to a relative tolerance of 2e-4, as the decks on the RTL sequencer
+.option reltol=2e-4
+
 .save i(vvdd) v(READY)
 .control
 tran 10n 28u

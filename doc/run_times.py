@@ -22,7 +22,7 @@ SAMPLE = re.compile(r"_sample_\d+$")
 def run_folders(root):
     """Each folder that holds one deck's run or one command's runs, by the log signoff writes there."""
     for log in sorted(root.rglob("*.log.cmd")):
-        if log.name in ("run.log.cmd", "command.log.cmd"):
+        if log.name in ("run.log.cmd", "command.log.cmd") and "spec" in log.relative_to(root).parts:
             yield log.parent
 
 
@@ -30,15 +30,18 @@ def times(folder):
     """CPU and wall seconds of every ngspice run under the folder.
 
     A command bench runs several, and the wall time of its longest one is that of the whole command.
+    A command that runs no ngspice (the logic bench, the flow's report reader) has none.
     """
     found = [(float(cpu), float(wall)) for log in sorted(folder.rglob("*.log")) for cpu, wall in TIME.findall(log.read_text(errors="replace"))]
-    if not found:
-        raise SystemExit(f"{folder} holds no run time: its deck did not record one")
     command = folder / "command.log"
-    if command.is_file():
-        whole = [float(wall) for wall in BENCH.findall(command.read_text(errors="replace"))]
-        if len(whole) != 1:
-            raise SystemExit(f"{command} holds {len(whole)} bench times, not one")
+    if not command.is_file():
+        if not found:
+            raise SystemExit(f"{folder} holds no run time: its deck did not record one")
+        return found
+    whole = [float(wall) for wall in BENCH.findall(command.read_text(errors="replace"))]
+    if found and len(whole) != 1:
+        raise SystemExit(f"{command} holds {len(whole)} bench times, not one")
+    if found:
         found[0] = (found[0][0], max(found[0][1], whole[0]))
     return found
 
@@ -48,6 +51,9 @@ def table(root):
     for folder in run_folders(root):
         parts = folder.relative_to(root).parts
         config, place = parts[0], parts[1:]
+        # A planted fault's runs lie under faults/NAME/run in its configuration's folder
+        if place[:1] == ("faults",) and len(place) > 3:
+            config, place = f"{config}, fault {place[1]}", place[3:]
         if len(place) < 3 or place[0] != "spec":
             label = (config, "/".join(place[:-1]) or "-", place[-1])
         else:
@@ -60,6 +66,9 @@ def table(root):
     lines = ["| Configuration | Bench | Corner | Runs | CPU (s) | Longest run, wall (s) |", "|---|---|---|---|---|---|"]
     total = 0.0
     for (config, bench, corner), runs in sorted(groups.items()):
+        if not runs:
+            lines.append(f"| {config} | {bench} | {corner.replace('_', ' ')} | 0 | no ngspice run | |")
+            continue
         cpu = sum(run[0] for run in runs)
         total += cpu
         lines.append(f"| {config} | {bench} | {corner.replace('_', ' ')} | {len(runs)} | {cpu:.0f} | {max(run[1] for run in runs):.0f} |")

@@ -41,3 +41,12 @@ def test_a_command_without_its_bench_time_fails(run_times, tmp_path):
     (folder / "caps.log").write_text("run time: 1.5 s of CPU, 1.6 s of wall\n")
     with pytest.raises(SystemExit, match="bench times"):
         run_times.table(tmp_path)
+
+
+def test_a_command_without_ngspice_is_listed_as_such(run_times, tmp_path):
+    run(tmp_path / "vref" / "spec" / "logic" / "tt", "command.log", command=True)
+    run(tmp_path / "vref" / "faults" / "q1" / "run" / "spec" / "modelfit" / "tt", "command.log", (90.0, 100.0), command=True)
+    (tmp_path / "vref" / "faults" / "q1" / "run" / "spec" / "modelfit" / "tt" / "command.log").write_text("run time: 90 s of CPU, 100 s of wall\nbench time: 120.0 s of wall\n")
+    lines = run_times.table(tmp_path).splitlines()
+    assert "| vref | logic | tt | 0 | no ngspice run | |" in lines
+    assert "| vref, fault q1 | modelfit | tt | 1 | 90 | 120 |" in lines

@@ -132,3 +132,53 @@ The macro, as it first met every row on its schematics at tt, slow and fast, was
      - Blocks every binding row
      - ``vref_core`` and ``vref_ota`` are drawn, and every whole-macro bench simulates their extracted netlists with parasitic capacitance.
      - Every row of ``signoff/vref.toml`` and ``signoff/vref_supply.toml``, with ``[[cell]]`` layout keys for both blocks
+
+Review of the extracted macro
+-----------------------------
+
+The macro as signed off with the core and the OTA extracted (commit 129a494) was reviewed by running ``.ci/run`` on a clean clone on another machine of the same kind, by reading the blocks, benches and waveforms, and by runs of the project's netlists outside CI. Each finding is kept below with what changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ER1
+     - On another machine of this kind ``.ci/run`` ended in SIGNOFF FAIL after 49 min 39 s and 357 CPU minutes: the tempco run at slow, five temperatures one after another in one ngspice, passed its 30-minute time-out.
+     - Blocks CI on a slower machine
+     - The tempco bench is a command that starts its five temperatures as one-thread ngspice runs at once. The decks on the RTL sequencer, and then those on the transistor-level sequencer, solve to a relative tolerance of 2e-4, which moved no figure by more than a tenth of its margin (README, section Simulation time). Every ngspice run records its CPU and wall time, ``make run-times`` tabulates them, and each bench's time-out is at least three times its longest run in the CI log. KLU, dropping ``chgtol`` and ``trtol`` and ``itl4`` were tried and dropped (README).
+     - The recorded time of the whole of ``.ci/run`` and its table of CPU time by bench and corner in the README
+   * - ER2
+     - At the slow corner VREF converged over about nine cycles: the first cycle mean after READY was 1.7 mV from the final value, because each hold kept a fifth of its error and the first idle cycle started from a wrong target (the vbp and vbn kick when boost falls).
+     - VREF still moving after READY
+     - The idle OTA has six tail units and fixed shares of two units a side, so its transconductance rises by half at the same output current; three vbp units on boost cancel the kick; the OTA-side hold switch is four times wider (core notes, section Hold settling at the slow corner). Each hold at slow now keeps 0.12 of its error, so VREF still converges over cycles, and READY stays four cycles after reset: with three, the first cycle after READY was 1.17 mV off at slow. Every final value refuses a record whose last two cycle means differ by more than 0.05 mV, and the tempco and line records run to 31 us.
+     - Row ``settled_after_ready`` (every cycle mean after READY within 0.5 mV of the final value) at every corner, and the final-value check in every bench
+   * - ER3
+     - The powerup record ended 1.5 us after READY at slow with its final window before READY, and the power-on reset released 16 us after the ramp at slow against 3 to 9 us in its notes.
+     - A row measured against a value VREF has not reached
+     - The powerup record runs to 48 us, three cycles past READY at slow, and the measurement refuses a final window that starts before READY. The reset timer is an rppd resistor into 2.7 pF, and its range is restated as 1.5 us to 8 us after the end of a 10 us ramp, because the timer starts only when the brown-out detector releases (power-gating notes).
+     - Row ``powerup_ready`` at every corner; ``timer_us`` of the pgate_enable bench
+   * - ER4
+     - The pgate_enable bench raised EN 0.2 us before the latching CLK edge, so ``enable_rails`` held only 0.2 us of waiting.
+     - A row measured in its best case
+     - ``enable_rails`` is measured from the latching CLK edge, and the bench prints the EN-to-latch latency for EN just after a falling edge (``en_latency_us``, up to one clock), which the datasheet gives.
+     - Row ``enable_rails`` at every corner
+   * - ER5
+     - The core bench read ``out`` at the end of the amplify phase, 0.5 us after the hold had opened.
+     - A row sampled when VREF is not taken
+     - The core bench reads ``out`` at the end of the third hold phase.
+     - Row ``core_out`` of ``signoff/vref_core.toml``
+   * - ER6
+     - Line regulation was 0.42 mV/V on the schematics and 5.97 mV/V with the core extracted, from the reset switch's gate lines coupling unequally onto ``out`` and ``tr``.
+     - Costs a factor of ten in line regulation
+     - Two VSS shield risers and a guard riser inside each T-switch device make ``out`` and ``tr`` see ``r`` and ``rb`` nearly equally (core layout notes, section Line regulation on the extraction).
+     - Row ``line_extracted`` (at most 1.5 mV/V) at every corner
+   * - ER7
+     - At the sf skew the start-up deck found no operating point; the error named an npn13G2 of the core.
+     - The start-up deck does not run at a process skew
+     - The floating node was ``por_p`` inside the reset's Schmitt trigger, which only subthreshold leakage set while the reset was at rest. A weak hv NMOS (MR10) holds it at VSS then (power-gating notes).
+     - Start-up runs at sf and fs outside CI, recorded in the README

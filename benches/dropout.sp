@@ -10,8 +10,8 @@
 * because under KLU their operating points failed in some runs.
 .option klu
 
-* Solve to a relative tolerance of 2e-4, as the decks on the RTL sequencer
-.option reltol=2e-4
+* Solve by the trapezoidal rule to a relative tolerance of 2e-4, as the decks on the RTL sequencer
+.option reltol=2e-4 method=trap
 
 * Supply on, off for 5 us from 21.5 us, back in 10 us
 * READY rises at 18.5 us at every corner, so the supply falls from 20.5 us. The record ends three

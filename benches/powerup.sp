@@ -9,6 +9,9 @@
 * because under KLU their operating points failed in some runs.
 .option klu
 
+* Solve by the trapezoidal rule to a relative tolerance of 2e-4, as the decks on the RTL sequencer
+.option reltol=2e-4 method=trap
+
 vvdd VDD 0 PWL(0 0 10u {vdd})
 ren VDD EN 1k
 vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 0.495u 1u)

@@ -10,8 +10,8 @@
 * because under KLU their operating points failed in some runs.
 .option klu
 
-* Solve to a relative tolerance of 2e-4, as the decks on the RTL sequencer
-.option reltol=2e-4
+* Solve by the trapezoidal rule to a relative tolerance of 2e-4, as the decks on the RTL sequencer
+.option reltol=2e-4 method=trap
 
 * supply ramps from zero so every gated node starts discharged
 * The record runs to 30 us, so that the power-on reset has finished charging its timer at every

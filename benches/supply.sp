@@ -11,8 +11,8 @@
 * because under KLU their operating points failed in some runs.
 .option klu
 
-* Solve to a relative tolerance of 2e-4, as the decks on the RTL sequencer
-.option reltol=2e-4
+* Solve by the trapezoidal rule to a relative tolerance of 2e-4, as the decks on the RTL sequencer
+.option reltol=2e-4 method=trap
 
 .save i(vvdd) v(READY)
 .control

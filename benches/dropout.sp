@@ -10,7 +10,7 @@
 * because under KLU their operating points failed in some runs.
 .option klu
 
-* Solve by the trapezoidal rule to a relative tolerance of 2e-4, as the decks on the RTL sequencer
+* Solve by the trapezoidal rule to a relative tolerance of 2e-4
 .option reltol=2e-4 method=trap
 
 * Supply on, off for 5 us from 21.5 us, back in 10 us

@@ -10,7 +10,7 @@
 * because under KLU their operating points failed in some runs.
 .option klu
 
-* Solve by the trapezoidal rule to a relative tolerance of 2e-4, as the decks on the RTL sequencer
+* Solve by the trapezoidal rule to a relative tolerance of 2e-4
 .option reltol=2e-4 method=trap
 
 * supply ramps from zero so every gated node starts discharged

@@ -4,10 +4,11 @@
 .include drive.spice
 .include ../netlist/vref_seq_cosim.spice
 
-* Solve by the trapezoidal rule to a relative tolerance of 2e-4
-* The whole-macro figures moved by no more than a tenth of their margins from those of gear at
-* 1e-4 (README, section Simulation time), for about two thirds of the CPU.
-.option reltol=2e-4 method=trap
+* Solve to a relative tolerance of 2e-4
+* The whole-macro figures moved by no more than a tenth of their margins from those at 1e-4
+* (README, section Simulation time), for a sixth less CPU. The trapezoidal rule, which the
+* decks on the transistor-level sequencer use, stopped with "timestep too small" in some runs here.
+.option reltol=2e-4
 
 * Record three whole cycles past READY
 .tran 10n {ten + 30 * tclk}

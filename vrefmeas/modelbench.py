@@ -279,7 +279,7 @@ def macro(corner, name, duty=0.5, temperature=None, stop_us=31):
 {cosim}
 {buffer_cell()}
 xdut VDD 0 EN CLK VREF READY vref
-.option reltol=2e-4 method=trap
+.option reltol=2e-4
 vcmp VCMP 0 1.2
 vcclk cclk 0 PULSE(0 1.2 0.5u 5n 5n {high:.4g} {low:g})
 xload VREF ref cclk VCMP 0 next_stage

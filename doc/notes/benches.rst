@@ -186,3 +186,33 @@ Kit traps in the noise run
 --------------------------
 
 KLU breaks ``.noise``, so the deck must not set ``.option klu``. The kit's rppd is the r3_cmc model through OSDI, and its noise is trusted only after a check in every run: the deck runs ``.noise`` on a lone rppd of the bias cell's size, and the measurement fails unless the power is within 0.8 to 1.25 times 4kTR (0.999999 at all three corners). A fully-on thick-oxide switch can give negative thermal noise in this kit. The deck has no header switch, and the thick-oxide devices of the bias cell (XM22 fully on, XM28, XM29, XM38 and XM39) gave positive shares at all three corners when the run's own ``run.sp`` was rerun by hand with a summary point on the noise line. The measurement fails on any density that is not a positive number. In that listing the total of each OSDI device disagrees with its parts by orders of magnitude, while the parts add up in power to ``onoise_total``, so read the parts, never the device totals.
+
+Settled records
+---------------
+
+Every final value of VREF is the mean of the last whole cycles of its record (two for the startup, powerup and dropout benches, one for tempco and line), and ``settling.final_value`` refuses a record whose last two cycle means differ by more than 0.05 mV, with the message "the record ends before it settles". The startup and powerup benches also refuse a final window that starts before READY rises, and the startup bench prints ``after_ready_mv``, the largest distance of a whole cycle's mean after READY from the final value, which the row ``settled_after_ready`` holds to 0.5 mV. With that check in place the tempco bench's 28 us records failed at tt (0.135 mV between the last two cycles at 0 C, on commit 99a9568), because VREF was still converging after boost ended. On the hold-settling design the startup bench's 31 us passes at every corner (at most 0.024 mV between its last two cycles at slow), and the tempco and line records were lengthened from 28 us to 31 us to match. The powerup record runs to 48 us, three whole cycles past READY at the slow corner (35.5 us).
+
+Tempco bench as parallel runs
+-----------------------------
+
+The tempco bench is a command (``python3 -m vrefmeas tempco``) that writes the whole-macro deck once for each of the five temperatures, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` as the model bench does, starts the five as one-thread ngspice runs at once, and prints ``vref_0_mv`` to ``vref_4_mv`` and ``tc_ppm``. Each run has its own folder (``temp_0`` to ``temp_85``) and is read by the startup bench's measurement. Run one after the other in one ngspice, the five had taken more than 30 minutes at the slow corner on a slower machine of this kind.
+
+Run time in every log
+---------------------
+
+Every deck ends by calling ``benches/run_time.sh``, which finds the ngspice above it and prints its CPU and wall time ("run time: 97.3 s of CPU, 120.2 s of wall"), and the model and tempco commands print their own wall time ("bench time"). ``make run-times RUNS=build/signoff`` (``doc/run_times.py``) adds them up by bench and corner, and stops on a deck whose log holds no such line.
+
+Bench clock period
+------------------
+
+The startup bench's clock period is the parameter ``tclk`` (``--at tclk=1.2u``), which ``drive.spice`` and ``macro.spice`` both define, and its record is ``ten + 30 * tclk``. The first version defined ``tclk`` in ``macro.spice`` alone, and the biasstart deck, which includes ``drive.spice`` without the macro, stopped at every corner with "Undefined parameter [tclk]" in the CI run of commit c846018. ``drive.spice`` now defines it too.
+
+Solver settings
+---------------
+
+The whole-macro decks on the RTL sequencer (startup, line, and the tempco and model benches' macro runs) solve to ``reltol=2e-4`` with gear, and those on the transistor-level sequencer (supply, shutdown, powerup, dropout) to ``reltol=2e-4`` by the trapezoidal rule; each deck's ``.option`` line comes after the configuration's ``method=gear reltol=1e-4``, which the block decks keep. The comparisons that let them stand are in the README (section Simulation time). Under the trapezoidal rule the decks on the RTL sequencer stopped with "timestep too small" at an npn13G2 of the core, at a clock edge, in the tempco run at tt, the line run at tt and one of the 30 mismatch samples (the CI run of commit 38464e1), although the same setting had run every corner and sample of the design of 129a494; they went back to gear. KLU made the operating point of 6 of the 30 mismatch samples and of the tempco run at tt fail, with the power gating's fixed Schmitt node, under gear and under the trapezoidal rule. Without ``chgtol=1e-16`` the dropout run at slow and the supply run at tt stopped with "timestep too small" near 4 us. ``trtol`` (14 and 25) and ``itl4`` (20 and 50) left the number of time points and iterations of a start-up run exactly as it was.
+
+READY's load
+------------
+
+Every whole-macro deck loads READY with ``ready_load`` (``benches/next_stage.spice``): 5 fF of wire and the input of a kit buffer (sg13g2_buf_1) on VDD, the next stage a user would connect. Before it, READY had no load, and at its rising edge it kicked 0.2 V below VSS for half a nanosecond at the slow corner.

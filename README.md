@@ -17,36 +17,33 @@ baobab-vref is a duty-cycled 620 mV reference macro for the always-on domain of 
 
 ## Results
 
-The figures come from the `.ci/run` of commit 02c96d4 on a clean clone with an empty HOME. Its `signoff run` of `signoff/vref.toml` and of `signoff/vref_supply.toml` (the supply ramp and dropout benches, in a configuration of their own so that CI runs them beside the rest) simulated every whole-macro bench with `vref_core` and `vref_ota` taken from their extracted layouts (Magic, capacitance only) and the other three analog blocks from their schematics, which are not drawn, so signoff labels each analog row "met on the schematic". Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones. The datasheet (`doc/datasheet.md`) gives every row with the source of each figure.
+The figures come from the `.ci/run` of commit 30195f7 (attempt 3 under Simulation time) on a clean clone with an empty HOME, which passed: SIGNOFF PASS for vref, vref_supply, vref_core and vref_ota. Its `signoff run` of `signoff/vref.toml` and of `signoff/vref_supply.toml` (the supply ramp and dropout benches, in a configuration of their own so that CI runs them beside the rest) simulated every whole-macro bench with `vref_core` and `vref_ota` taken from their extracted layouts (Magic, capacitance only) and the other three analog blocks from their schematics, which are not drawn, so signoff labels each analog row "met on the schematic". Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones. The datasheet (`doc/datasheet.md`) gives every row with the source of each figure.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Start-up from EN to within 0.5 % | at most 20 us | 8.76 us | 13.32 us | 5.81 us | startup |
-| VREF | 614 to 626 mV at tt, 600 to 640 mV | 618.6 mV | 620.9 mV | 616.1 mV | startup |
-| Ripple on VREF, peak to peak | at most 2 mV | 0.93 mV | 0.93 mV | 1.22 mV | startup |
-| Temperature coefficient, box method, 0 to 85 C | at most 80 ppm/C | 0.87 ppm/C | 24.3 ppm/C | 3.2 ppm/C | tempco |
-| Sigma of VREF, 30 fixed-seed samples at tt | at most 6 mV | 4.07 mV | | | startup |
-| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 5.97 mV/V | 4.61 mV/V | 3.62 mV/V | line |
-| Enabled supply current after READY | at most 8 uA | 7.38 uA | | | supply |
-| Power-down current at rest, CLK running | at most 100 nA | | | 1.88 nA | shutdown |
-| OTA phase margin, reset / amplify / hold | at least 55 deg | 88.3 / 84.9 / 103.2 deg | 92.1 / 88.9 / 106.4 deg | 84.1 / 80.4 / 98.6 deg | loopgain |
-| OTA phase margin with boost high, reset / amplify / hold | at least 55 deg | 68.7 / 65.3 / 119.0 deg | 75.1 / 72.4 / 123.2 deg | 64.1 / 60.3 / 109.0 deg | loopgain |
+| Start-up from EN to within 0.5 % | at most 20 us | 8.73 us | 13.08 us | 5.85 us | startup |
+| VREF | 614 to 626 mV at tt, 600 to 640 mV | 619.8 mV | 621.7 mV | 618.2 mV | startup |
+| Ripple on VREF, peak to peak | at most 2 mV | 1.02 mV | 0.78 mV | 1.42 mV | startup |
+| Temperature coefficient, box method, 0 to 85 C | at most 80 ppm/C | 14.1 ppm/C | 33.0 ppm/C | 6.8 ppm/C | tempco |
+| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 1.17 mV/V | 0.85 mV/V | 0.43 mV/V | line |
+| Enabled supply current after READY | at most 8 uA | 7.90 uA |  |  | supply |
+| Power-down current at rest, CLK running | at most 100 nA |  |  | 9.55 nA | shutdown |
 | Bias cell start-up to 1 % | at most 5 us | 4.00 us | 3.80 us | 3.92 us | biasstart |
-| Model against the extracted macro | at most 2 mV | 0.50 mV | 0.75 mV | 0.10 mV | model |
-| Sequencer bench and reset test, failures | 0 | 0 | | | logic |
-| Sequencer setup / hold slack, 5 % derate, slow / fast Liberty | at least 0 ns | 99.25 / 0.098 ns | | | flow |
-| Sequencer routing violations | 0 | 0 | | | flow |
-| READY after VREF settles, VDD ramped with EN high | at least 0 us | 9.74 us | 2.01 us | 12.69 us | powerup |
-| READY after VREF settles, after a 5 us dropout of VDD | at least 0 us | 9.97 us | 5.92 us | 12.80 us | dropout |
-| VREF error when READY rises | -0.5 to 0.5 % | -0.05 % | -0.34 % | 0.05 % | startup |
-| VDDA within 5 % of VDD after EN | at most 1 us | 0.39 us | 0.55 us | 0.32 us | pgate_enable |
+| Model against the extracted macro | at most 2 mV | 0.28 mV | 0.45 mV | 0.22 mV | model |
+| READY after VREF settles, VDD ramped with EN high | at least 0 us | 9.78 us | 5.43 us | 12.65 us | powerup |
+| READY after VREF settles, after a 5 us dropout of VDD | at least 0 us | 9.95 us | 8.86 us | 12.76 us | dropout |
+| VREF error when READY rises | -0.5 to 0.5 % | -0.005 % | -0.070 % | -0.005 % | startup |
+| Every cycle mean after READY from the final value | at most 0.5 mV | 0.087 mV | 0.182 mV | 0.091 mV | startup |
+| Line regulation, the extraction's own row | at most 1.5 mV/V | 1.17 mV/V | 0.85 mV/V | 0.43 mV/V | line |
+| VDDA within 5 % of VDD after the latching CLK edge | at most 1 us | 0.19 us | 0.35 us | 0.12 us | pgate_enable |
 | Bias unit current | 150 to 400 nA | 247 nA | 198 nA | 346 nA | bias_dc |
-| Ripple at ss, 1.32 V and 85 C | at most 2 mV | | 1.02 mV | | startup |
+| Model's temperature coefficient, 0 to 85 C in 1 C steps | at most 80 ppm/C | 11.7 ppm/C | 30.3 ppm/C | 7.3 ppm/C | model |
+| Sigma of VREF, 30 fixed-seed samples at tt | at most 6 mV | 3.33 mV | | | startup |
+| Ripple at ss, 1.32 V and 85 C | at most 2 mV | | 1.13 mV | | startup |
 | Start-up at ff, 1.08 V and 0 C | at most 20 us | | | 8.53 us | startup |
-| Model's temperature coefficient, 0 to 85 C in 1 C steps | at most 80 ppm/C | 9.3 ppm/C | 25.0 ppm/C | 7.1 ppm/C | model |
-| Model's VREF at tt | 614 to 626 mV | 619.1 mV | | | modelfit |
+| Model's VREF at tt | 614 to 626 mV | 620.1 mV | | | modelfit |
 
-The logic and flow rows run once, with no analog corner, and are listed under tt. The stretch goals are 10 us of start-up, met at tt and fast and missed at slow (finding LR9 of the design review), and 40 ppm/C, met at every corner. READY rises 18.5 us after EN at every corner. The output noise, an estimate from `.noise` (`signoff sim signoff/vref.toml noise --corner tt,slow,fast`, a bench with no row), is 321, 297 and 369 uV rms at tt, slow and fast.
+The logic and flow rows run once, with no analog corner: no failures in the sequencer's bench and reset test, setup and hold slack of 99.25 ns and 0.098 ns at the slow and fast Liberty corners with a 5 % derate, and no routing violations. The phase margins of the OTA with its switched load are at least 59.9 degrees in every phase, with boost low and high, at every corner (loopgain bench). The stretch goals are 10 us of start-up, met at tt and fast and missed at slow (finding LR9 of the design review), and 40 ppm/C, met at every corner. READY rises 18.5 us after EN at every corner. The output noise, an estimate from `.noise` (`signoff sim signoff/vref.toml noise --corner tt,slow,fast`, a bench with no row), was 321, 297 and 369 uV rms at tt, slow and fast on the design of commit 02c96d4 and has not been run again since.
 
 Every planted fault is caught in the same run: `cb_old_count` (C_B left at its count before VREF was centred, caught at the fast corner by the core row `core_out` in `signoff/vref_core.toml`), `q1_feed_on_q8` (a Q1 feed unit's drain on the Q8 node, caught by the model row `model_vref_typical`), `seq_binary_count` (the sequencer's terminal count compared in binary with its Gray counter, caught by the logic bench) and `mb2_gate_on_s1` (a switch gate of the core's layout tapped onto the wrong phase track, caught by LVS in `signoff/vref_core.toml`).
 
@@ -54,8 +51,8 @@ The drawn blocks pass their own configurations (`signoff run signoff/vref_core.t
 
 | Block | Size | Wiring capacitance | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| vref_core | 200.6 um x 102.1 um | 1231 fF | OTA output after three cycles, 600 to 640 mV | 618.8 mV | 625.2 mV | 608.8 mV |
-| vref_ota | 126.3 um x 32.4 um | 196 fF | open-loop gain, at least 55 dB | 65.9 dB | 66.2 dB | 64.6 dB |
+| vref_core | 205.5 um x 102.1 um | 1252 fF | OTA output at the end of the third hold, 600 to 640 mV | 619.7 mV | 625.5 mV | 611.3 mV |
+| vref_ota | 126.3 um x 33.6 um | 218 fF | open-loop gain, at least 55 dB | 68.6 dB | 69.0 dB | 67.3 dB |
 | | | | open-loop gain with boost high, at least 55 dB | 61.7 dB | 62.1 dB | 61.1 dB |
 
 The layouts are pictured in `doc/vref_core_layout.png` and `doc/vref_ota_layout.png` (`make doc/vref_core_layout.png doc/vref_ota_layout.png`), and described in their notes in `doc/notes/`.
@@ -66,19 +63,34 @@ The layouts are pictured in `doc/vref_core_layout.png` and `doc/vref_ota_layout.
 
 ### Schematic against extraction
 
-At tt the extracted core and OTA move the figures as below. The schematic figures come from `signoff sim signoff/vref.toml startup tempco line --corner tt --samples 0 --schematic` on commit e216603's design (run after it, with the power-gating deck's pin capacitance the only change), the extracted ones from the CI run of that commit. The OTA's mirror devices have since been shortened, which moved VREF at tt by 0.02 mV on the extraction.
+At tt the extracted core and OTA move the figures as below. The schematic figures come from `signoff sim signoff/vref.toml startup line --corner tt --samples 0 --at vdd=1.2 --at temp=27 --schematic` on commit 30195f7, the extracted ones from the CI run of that commit. The temperature coefficient on the schematics was 12.08 ppm/C at tt on commit bf886a8 (core layout notes) and was not run again.
 
 | Figure at tt | Schematic | Extracted | Shift |
 |---|---|---|---|
-| VREF | 620.55 mV | 618.64 mV | -1.91 mV |
-| Temperature coefficient | 11.9 ppm/C | 0.95 ppm/C | -11.0 ppm/C |
-| Ripple | 0.92 mV | 0.92 mV | 0.00 mV |
-| Start-up | 8.86 us | 8.85 us | -0.01 us |
-| Line regulation | 0.42 mV/V | 5.96 mV/V | +5.54 mV/V |
+| VREF | 620.59 mV | 619.80 mV | -0.79 mV |
+| Ripple | 1.01 mV | 1.02 mV | +0.01 mV |
+| Start-up | 8.69 us | 8.73 us | +0.04 us |
+| Line regulation | 0.44 mV/V | 1.17 mV/V | +0.73 mV/V |
 
-Line regulation rises by about a factor of ten on the extraction and still meets its row with 4 mV/V to spare. Its cause in the layout has not been found yet.
+Line regulation on the extraction was 5.97 mV/V until the reset switch's gate lines were guarded (finding ER6, core layout notes); it is now within 1 mV/V of the schematic's.
+
+### Settling over cycles and the clock range
+
+Each hold phase at the slow corner leaves 0.12 of the error it starts with, so VREF still converges over a few cycles after the boost ends rather than within one (core notes, section Hold settling at the slow corner). READY therefore stays four cycles after the reset releases: with three, the first cycle mean after READY was 1.17 mV from the final value at slow, against the 0.5 mV of the row `settled_after_ready`. The bench clock's period is the parameter `tclk` of the startup bench, and start-up runs at the slow corner (`signoff sim signoff/vref.toml startup --corner slow --samples 0 --at tclk=1.2u`, on commit 736ba9e, whose design is that of the results above with the solver of attempt 1 below) give:
+
+| CLK | READY after EN | Start-up | VREF | Ripple | READY error | First cycle after READY | Result |
+|---|---|---|---|---|---|---|---|
+| 0.83 MHz (1.2 us) | 21.21 us | 10.54 us | 622.43 mV | 0.77 mV | -0.014 % | 0.053 mV | every row of the bench met |
+| 0.91 MHz (1.1 us) | 19.36 us | 12.80 us | 622.19 mV | 0.77 mV | -0.028 % | 0.041 mV | every row of the bench met |
+| 1.00 MHz (1.0 us) | 18.51 us | 13.08 us | 621.74 mV | 0.78 mV | -0.070 % | 0.182 mV | every row of the bench met (CI run of attempt 1) |
+| 1.05 MHz (0.95 us) | 17.53 us | | | | | at least 0.35 mV | the record ends before VREF settles (0.067 mV between its last two cycles) |
+| 1.11 MHz (0.9 us) | 16.56 us | | | | | at least 0.65 mV | the record ends before VREF settles (0.139 mV) |
+
+The same runs at ss, 1.32 V and 85 C gave 1.03 mV and 1.07 mV of ripple at 0.83 and 0.91 MHz, and 1.20 mV and 1.29 mV at 1.05 and 1.11 MHz. The first cycle after READY is the cycle mean's distance from the final value; above 1 MHz it is bounded from below by the last cycle of the record, which still moved. The macro is therefore specified for CLK from 0.83 MHz to 1.0 MHz. Only the startup bench was run at the ends of that range, and only at the slow corner and its hot crossing; the other benches run at 1 MHz.
 
 ### Crossings of the ranges
+
+The tables below were run on the designs before this round's changes to the OTA, the hold switch, the core's layout and the power gating (the commits are in each block's notes). Since then the OTA's gain at the two crossings was run again on commit 4318cd8 (68.94 dB at ff, 1.08 V and 0 C, and 66.60 dB at ss, 1.32 V and 85 C, boosted gain above 61 dB), the reset timer at the crossings on commit c6c0d4f (power-gating notes), and the two start-up crossings are rows of every CI run (table above). The others have not been run again.
 
 Each block's shortest bench was run once at slow process with 1.32 V and 85 C and at fast process with 1.08 V and 0 C, outside CI, by `signoff sim CONFIG BENCH --corner slow --at vdd=1.32 --at temp=85` (and `--corner fast --at vdd=1.08 --at temp=0`), with the core and the OTA extracted where they appear. The startup cases are kept as rows of the project's own and are in the table above.
 
@@ -109,14 +121,25 @@ The crossings of process against passives were run on a scratch copy of `signoff
 
 The first of those corners was also run at 1.32 V and 85 C (start-up 5.94 us, ripple 1.07 mV) and the second at 1.08 V and 0 C (start-up 9.0 us, VREF error at READY -0.32 %).
 
+### Process skews
+
+The start-up bench was run once at the sf and fs skews (1.2 V, 27 C, typical passives and bipolars), outside CI, on a scratch copy of `signoff/vref.toml` with two more corners (`signoff sim COPY startup --corner sf,fs --samples 0`, on commit 30195f7):
+
+| Skew | VREF | Ripple | Start-up | READY error | First cycle after READY |
+|---|---|---|---|---|---|
+| sf | 620.03 mV | 0.98 mV | 8.72 us | -0.000 % | 0.100 mV |
+| fs | 619.59 mV | 1.06 mV | 8.72 us | -0.009 % | 0.077 mV |
+
+Before the power gating held the node `por_p` of its reset's Schmitt trigger (finding ER7 of the design review), the operating point failed at sf.
+
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD | supply | 1.08 V to 1.32 V, always on |
 | VSS | supply | ground |
-| EN | input | enable, set at the next falling CLK edge, cleared at once |
-| CLK | input | 1 MHz clock, may run while EN is low |
+| EN | input | enable, taken at the next falling CLK edge (up to one clock later), cleared at once |
+| CLK | input | 0.83 MHz to 1.0 MHz clock, may run while EN is low |
 | VREF | output | 620 mV, drives 2 pF and a comparator input |
 | READY | output | high once VREF is valid, low while off |
 
@@ -124,7 +147,7 @@ The datasheet gives the operating range and what VREF and READY do when CLK stop
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Verilator, Yosys, OpenROAD, KLayout, Magic, netgen, Python 3 with pip, and `signoff`, the project's sign-off command. Two commands do all of the set-up.
+You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Verilator, Yosys, OpenROAD, KLayout, Magic, netgen, Python 3 with pip, and `signoff`, the project's sign-off command. The Makefile takes `PDK_ROOT=/opt/pdk` and `FLOW_HOME=/opt/orfs/flow` where the environment does not set them, as CI does, so the commands below work in a clean shell.
 
 Run the start-up bench at typical, which builds the netlists and the sequencer and prints VREF (`vref_mv`) and the start-up time (`startup_us`):
 
@@ -148,6 +171,10 @@ Draw the datasheet's curves from a finished sign-off run, and write its table of
     make plots RUN=build/signoff/vref MODEL=doc/model
     make datasheet-rows RUNS=build/signoff LABEL="the CI run of commit abc1234"
 
+Add up the CPU and wall time of every simulation of finished sign-off runs, by bench and corner:
+
+    make run-times RUNS=build/signoff
+
 Run the measurement tests:
 
     make test
@@ -158,35 +185,106 @@ The project needs the `signoff` command. CI builds everything from source and ru
 
 ## Simulation time
 
-The latest whole `.ci/run`, on a clean clone of commit fce534a with an empty HOME and the machine to itself, took 24 min 42.8 s and 173.2 CPU minutes (user time of `time bash .ci/run`) on this machine's 8 cores, against a budget of 30 minutes and 200 CPU minutes, and passed: SIGNOFF PASS for vref, vref_supply, vref_core and vref_ota, with every planted fault caught. Both figures are within their budgets. On a machine of 2 cores the CPU time alone would take about 87 minutes, inside CI's limit of 120.
+CI must finish the whole of `.ci/run` within 25 minutes and 100 CPU minutes on this machine (wall and user time of `time bash .ci/run` on a clean clone with an empty HOME), so that a machine of 2 cores at half the speed still ends inside CI's 120 minutes, and every bench's time-out must be at least three times its longest run in the CI log. The latest whole run is attempt 3 below: 19 min 27.6 s and 136.6 CPU minutes, SIGNOFF PASS for every configuration with every planted fault caught. The CPU budget is not met after three recorded attempts, and the best figure stands here with what each attempt changed.
 
-Where the time goes, from that run: the build takes about a minute, with the sequencer's place and route beside the rest. The measurement tests and the configurations other than the macro's run beside `signoff run signoff/vref.toml`, whose rows took 1,415 s and whose planted faults 71 s after them (the run of 1ef0c3f). `signoff/vref_supply.toml` holds the three dropout runs (74.5 us of the whole macro with the sequencer as kit cells at transistor level, the longest runs of all) and the three power-up runs, and took 1,012 s; in the macro's configuration the dropout runs had started only after every run of the locked rows, about 14 minutes in, and ended last.
+| Attempt | Commit | Wall | CPU | Result | What changed before it |
+|---|---|---|---|---|---|
+| 1 | c846018 | 29 min 31.8 s | 165.8 min | SIGNOFF FAIL: the biasstart deck lacked the new clock parameter (bench notes); a solver comparison shared the machine | tempco as five parallel runs, `reltol=2e-4` in every whole-macro deck, the records for the settled final value, READY's load |
+| 2 | 38464e1 | 19 min 54.6 s | 141.8 min | SIGNOFF FAIL: under the trapezoidal rule a tempco run, the line run at tt and one mismatch sample stopped with "timestep too small" | the trapezoidal rule in every whole-macro deck, the clock parameter in `drive.spice`, time-outs from attempt 1 |
+| 3 | 30195f7 | 19 min 27.6 s | 136.6 min | passed, with the figures of the Results section | gear again in the decks on the RTL sequencer; the cores shared among the configurations (`-j`), so that no more simulations run than there are cores |
+| before | 129a494 | 24 min 43 s | 173.2 min | passed on this machine; 49 min 39 s and 357 CPU minutes and SIGNOFF FAIL on another (finding ER1) | |
 
-Earlier runs, each on a clean clone with an empty HOME:
+Each ngspice run prints its own CPU and wall time at the end of its log (`benches/run_time.sh`), and `make run-times RUNS=build/signoff` adds them up by bench and corner. From the run of attempt 3:
 
-| Commit | Wall | CPU | Result | What changed before it |
-|---|---|---|---|---|
-| 1ef0c3f | 25 min 41.0 s | 177.6 min | passed | the datasheet's table, curves and layout pictures |
-| 02c96d4 | 24 min 52.8 s | 172.7 min | passed, with the figures of the Results section | the core bench on the sequencer's phase lengths |
-| 3a04c58 | stopped after about 4 minutes | | not a result: stopped when the core bench's phases were changed | the supply ramp and dropout in a configuration of their own |
-| 2cff30d | 29 min 59.6 s | 187.3 min | passed | the fault judged by a fit-only model bench, the C_B fault on the core's bench, the dropout from 20.5 us, the 30 us shutdown record, the tests beside the sign-off |
-| 26322e7 | 30 min 57 s | 182.3 min | SIGNOFF FAIL: the model bench stopped under the planted fault `q1_feed_on_q8` (a fit gave a negative node capacitance), so the fault was not caught | the model with diode nodes, its bench's whole macro beside its block runs |
-| 61fbd85 | 33 min 51 s | 170.6 min | passed; another simulation job shared the machine | the build's place and route and the block configurations beside the rest |
-| 1775107 | 30 min 9 s | 173.4 min | passed | the tempco deck back on the default solver |
-| 7ab8aaf | 28 min 43 s | 157.8 min | SIGNOFF FAIL: under KLU the tempco deck's operating point did not converge at tt and fast | KLU in the dropout, powerup, supply, shutdown and tempco decks |
-| db8542b | 36 min 41 s | 203.5 min | passed | the benches listed in another order, which did not change the order of the runs |
-| e216603 | 37 min 9 s | 196 min | passed; another simulation job shared part of the run | the core and the OTA extracted |
+| Configuration | Bench | Corner | Runs | CPU (s) | Longest run, wall (s) |
+|---|---|---|---|---|---|
+| vref | bias_dc | fast | 1 | 1 | 1 |
+| vref | bias_dc | slow | 1 | 1 | 1 |
+| vref | bias_dc | tt | 1 | 1 | 1 |
+| vref | biasstart | fast | 1 | 6 | 6 |
+| vref | biasstart | slow | 1 | 8 | 8 |
+| vref | biasstart | tt | 1 | 7 | 7 |
+| vref | flow | tt | 0 | no ngspice run | |
+| vref | line | fast | 1 | 168 | 190 |
+| vref | line | slow | 1 | 199 | 220 |
+| vref | line | tt | 1 | 169 | 171 |
+| vref | logic | tt | 0 | no ngspice run | |
+| vref | loopgain | fast | 1 | 24 | 24 |
+| vref | loopgain | slow | 1 | 32 | 32 |
+| vref | loopgain | tt | 1 | 25 | 26 |
+| vref | model | fast | 7 | 149 | 108 |
+| vref | model | slow | 7 | 162 | 121 |
+| vref | model | tt | 7 | 166 | 103 |
+| vref | modelfit | tt | 6 | 77 | 62 |
+| vref | pgate_enable | fast | 1 | 53 | 53 |
+| vref | pgate_enable | slow | 1 | 66 | 66 |
+| vref | pgate_enable | tt | 1 | 51 | 52 |
+| vref | shutdown | fast | 1 | 74 | 75 |
+| vref | startup | fast | 1 | 102 | 259 |
+| vref | startup | fast temp 0 vdd 1.08 | 1 | 80 | 80 |
+| vref | startup | slow | 1 | 121 | 292 |
+| vref | startup | slow temp 85 vdd 1.32 | 1 | 79 | 79 |
+| vref | startup | tt | 1 | 100 | 270 |
+| vref | startup | tt, mismatch samples | 30 | 2673 | 321 |
+| vref | supply | tt | 1 | 207 | 229 |
+| vref | tempco | fast | 5 | 522 | 276 |
+| vref | tempco | slow | 5 | 542 | 284 |
+| vref | tempco | tt | 5 | 588 | 347 |
+| vref, fault q1_feed_on_q8 | modelfit | tt | 6 | 69 | 54 |
+| vref, fault seq_binary_count | logic | tt | 0 | no ngspice run | |
+| vref_core | core | fast | 1 | 6 | 15 |
+| vref_core | core | slow | 1 | 6 | 15 |
+| vref_core | core | tt | 1 | 6 | 14 |
+| vref_core, fault cb_old_count | core | fast | 1 | 5 | 13 |
+| vref_core, fault cb_old_count | core | slow | 1 | 6 | 15 |
+| vref_core, fault cb_old_count | core | tt | 1 | 5 | 14 |
+| vref_ota | ota_open | fast | 1 | 1 | 2 |
+| vref_ota | ota_open | slow | 1 | 2 | 6 |
+| vref_ota | ota_open | tt | 1 | 2 | 5 |
+| vref_supply | dropout | fast | 1 | 391 | 415 |
+| vref_supply | dropout | slow | 1 | 399 | 567 |
+| vref_supply | dropout | tt | 1 | 389 | 556 |
+| vref_supply | powerup | fast | 1 | 95 | 95 |
+| vref_supply | powerup | slow | 1 | 88 | 88 |
+| vref_supply | powerup | tt | 1 | 92 | 92 |
+| all | | | 115 | 8017 | |
 
-What was tried to save time and dropped, each with the run that showed it:
+The CPU time of the ngspice runs adds up to 133.6 CPU minutes of the run's 136.6; the rest is the build, the sequencer's place and route, extraction, DRC, LVS and the tests. The time-outs (`minutes`) are set from the longest run of each bench in the run of attempt 1, which ran with another simulation job on the machine and so took the longest: the startup bench 40 minutes (longest run 704 s), tempco 35 (582 s), dropout 75 (1,399 s), and the default of 30 minutes elsewhere (at most 521 s).
 
-- A looser tolerance for every deck, with a whole sign-off run of the schematics at each setting. With `reltol=1e-3` ngspice stopped with "timestep too small" in the Q1 diodes at about 2.14 us in the startup runs at tt, in 11 of the 30 mismatch samples and in every tempco run. With `reltol=5e-4` every figure agreed with those at `reltol=1e-4` within a tenth of its margin (the largest shift was 0.32 ppm/C of tempco at tt), but the biasstart run at tt and the line run at slow stopped the same way.
-- `reltol=5e-4` in the startup deck alone, on the extracted core and OTA (`signoff sim signoff/vref.toml startup -j 8` on a copy): the corners agreed with `reltol=1e-4` within 0.02 mV, but 2 of the 30 mismatch samples stopped with "timestep too small" at the power gating.
-- Shorter records, the startup deck to 27 us and the tempco and line decks to 24 us (`signoff sim signoff/vref.toml startup tempco line --corner tt,slow,fast --samples 0` on a copy): at the slow corner VREF still moves over the cycles after READY, so the ripple read 2.35 mV (against 0.93 mV) and the temperature coefficient 35.4 ppm/C (against 24.3).
-- In the dropout deck, no `chgtol=1e-16` or `reltol=5e-4`: runs stopped with "timestep too small" (bench notes, section Supply dropout bench).
-- KLU in the startup, tempco, line and loopgain decks: their operating points failed at some corners and samples (bench notes, section Sparse solver).
-- Oversubscribing the cores (`-j` above 8): a list-scheduling estimate from the run times of commit 26322e7 gave no gain, so the runs were moved instead.
+### Where a start-up run spends its time
 
-One startup run at tt (31 us of the whole macro) takes about 110 s of wall time with the machine full, and one supply run (28 us, the sequencer as routed kit cells at transistor level) about 7 minutes. Most of the time goes into evaluating the PSP transistor models.
+One start-up run at tt (the startup deck of commit 129a494, 31 us, `rusage all` added, run alone) took 100 s: 16,113 time points, of which 3,767 were rejected, 52,142 Newton iterations, and 81 s of the 100 s in loading the matrix, which is evaluating the PSP and VBIC models of about 310 MOSFETs and 73 npn13G2. 68 % of the accepted points lie within 10 ns after a half-period clock edge, and the median step is 75 ps. Each edge of CLK and of the comparator's clock (which share their edges), the sequencer's phase changes through its bridges and the comparator's regeneration cost about 100 points. Between edges the step is held at the print step of 10 ns.
+
+Trials on the first 12 us of the same run at tt, counting Newton iterations (21,364 at the settings of commit 129a494):
+
+| Change | Newton iterations | Kept |
+|---|---|---|
+| `reltol=2e-4` | 17,907 | yes |
+| `reltol=3e-4` | 16,193 | no: 5e-4 had stopped runs before (below) |
+| `method=trap` | 17,242 | yes, with `reltol=2e-4` |
+| comparator clock held, for its cost only | 17,705 | no: the comparator is the specification's load |
+| the sequencer bridges' edges 300 ps in place of 50 ps | 21,512 | no |
+| `trtol=14` or `trtol=25` | 21,364, exactly the same | no |
+| `itl4=20` or `itl4=50` | 21,364, exactly the same | no |
+| KLU | 21,299 (0.84 of the CPU) | no: operating points failed (below) |
+
+Whole-process CPU time of the same 12 us, three runs of each in turn (medians and the ratio of each pair): `reltol=2e-4` took 36.5 s against 43.5 s at 1e-4, a ratio of 0.85 (0.81 to 0.90); with KLU and `reltol=2e-4` in both, `method=trap` took 28.4 s against 35.4 s for gear, 0.81 (0.78 to 0.83).
+
+### Solver settings and their check
+
+The decks now solve by the trapezoidal rule to a relative tolerance of 2e-4 (`method=trap reltol=2e-4`, set in each whole-macro deck after the configuration's `method=gear reltol=1e-4`, which the block decks keep). A changed setting stands only where every figure at every corner and the sigma of the mismatch run stay within a tenth of their margin of the figures before it. The checks:
+
+- `reltol=2e-4` with gear, on the design of commit 129a494 (startup, tempco and line with every row's corners, the 30 samples and the two crossings, `signoff sim signoff/vref.toml startup tempco line`), against the CI run of 02c96d4 at 1e-4: start-up 8.762 / 13.324 / 5.815 us (8.76 / 13.32 / 5.81), VREF 618.63 / 620.93 / 616.10 mV (618.6 / 620.9 / 616.1), ripple 0.927 / 0.932 / 1.216 mV (0.93 / 0.93 / 1.22), READY error -0.046 / -0.340 / 0.046 % (-0.05 / -0.34 / 0.05), sigma 4.068 mV (4.07), tempco 0.82 / 24.45 / 3.11 ppm/C (0.87 / 24.3 / 3.2), line 5.975 / 4.608 / 3.609 mV/V (5.97 / 4.61 / 3.62), the two crossings 1.020 mV and 8.531 us (1.02 mV and 8.53 us), every one within a tenth of its margin.
+- `method=trap` with `reltol=2e-4`, on the same design with the power gating of this round (which moves the mismatch draws, so its samples are compared between attempts 1 and 2 instead): the corners within 0.005 mV, 0.001 us and 0.002 mV of gear, tempco 0.71 / 24.36 / 3.29 ppm/C, line 5.978 / 4.625 / 3.617 mV/V; no run stopped there, but on the current design three did (attempt 2), so the decks on the RTL sequencer stay on gear.
+- Attempt 2 against attempt 1, on the same design, trap against gear at `reltol=2e-4` in every whole-macro deck: every figure of the supply, shutdown, powerup and dropout benches, where the trapezoidal rule stayed: supply current 7.901 against 7.896 uA, power-down current 9.551 against 9.552 nA, dropout margin 9.954 / 8.860 / 12.760 us against 9.954 / 8.860 / 12.761 us, powerup margin 9.778 / 5.428 / 12.654 us. The whole-macro figures of attempt 3 on gear equal those of attempt 1. A mismatch sample took 109 s of CPU on average in attempt 1, with up to about 30 simulations on 8 cores, and 89 s in attempt 3, with the cores shared: the same work costs about a fifth more when the cores are oversubscribed.
+- On the supply, shutdown and dropout decks at `reltol=2e-4` with gear, on the design of 129a494: the supply current 7.3797 uA (7.38 uA at 1e-4), the dropout margin at slow 5.919 us (5.92 us). With trap, on the current design: supply current 7.901 uA (7.896 uA with gear), power-down current 9.551 nA (9.552 nA), dropout margin at slow 8.860 us (8.860 us), powerup margin at slow 5.428 us (5.428 us).
+
+### Tried and dropped
+
+- KLU in the startup, tempco and line decks, now that the power gating holds its Schmitt trigger's node (finding ER7): at the settings of 129a494 with the new power gating, the operating point failed in 6 of the 30 mismatch samples and in the tempco run at tt ("Transient op failed"), with gear and with trap.
+- No `chgtol=1e-16` in the dropout, supply and shutdown decks: the dropout run at slow and the supply run at tt stopped with "timestep too small" near 4 us, and the power-down current moved from 9.55 nA to 9.59 nA.
+- Ending READY a cycle earlier (three cycles after reset): at slow the first cycle mean after READY was 1.17 mV from the final value, against the 0.5 mV of the row `settled_after_ready` (a start-up run of the hold-settling design with `READY_CYCLES = 3`). Shorter records for that reason are out of reach too: the tempco and line records grew from 28 us to 31 us, so that their last two cycle means agree within 0.05 mV at slow.
+- From the earlier rounds: `reltol=1e-3` and `5e-4` for every deck (runs stopped), shorter records than the settling allows, and oversubscribing the cores.
 
 ## Repository
 
@@ -198,9 +296,9 @@ One startup run at tt (31 us of the whole macro) takes about 110 s of wall time 
 | `rtl/` | the SystemVerilog sequencer |
 | `model/` | the real-number model of the core, OTA and hold stage, and its bench around the sequencer |
 | `benches/` | one ngspice deck a bench, the next-stage load, and the sequencer's Verilator bench and Icarus reset test |
-| `vrefmeas/` | measurement code that turns bench waveforms into figures, fits the model's parameters and runs the model bench |
+| `vrefmeas/` | measurement code that turns bench waveforms into figures, fits the model's parameters, and runs the model and tempco benches |
 | `tests/` | pytest tests of the measurement code, with planted faults in `tests/faults/` |
 | `layout/` | the KLayout scripts that draw `vref_core` and `vref_ota` into `build/gds/`, and the script that pictures a layout |
 | `flow/` | the sequencer's build (`build_seq.sh`), its place and route by the stock OpenROAD flow (`pnr_seq.sh`, `pnr/`), and the logic bench's script |
 | `signoff/` | the sign-off configurations (the macro, its supply events, and the two drawn blocks), the locked limits and the pending list |
-| `doc/` | the datasheet, the design review table, notes of each block with the design failures met, the model sweeps, and the curves and layout pictures |
+| `doc/` | the datasheet, the design review table, notes of each block with the design failures met, the model sweeps, the curves and layout pictures, and the scripts that write the datasheet's table, its curves and the simulation-time table |

@@ -4,20 +4,20 @@ Duty-cycled 620 mV switched-capacitor bandgap reference for an always-on domain,
 
 ## What it is
 
-baobab-vref gives a 620 mV reference voltage (VREF) and a flag (READY) that says when VREF may be used. It is meant for a processor that powers the reference down between housekeeping samples: it draws 1.9 nA when off and at rest (fast corner, 85 C) and settles within 0.5 % in at most 13.3 us from EN.
+baobab-vref gives a 620 mV reference voltage (VREF) and a flag (READY) that says when VREF may be used. It is meant for a processor that powers the reference down between housekeeping samples: it draws 9.6 nA when off (fast corner, 85 C, the reset timer still charging) and settles within 0.5 % in at most 13.1 us from EN.
 
 | Figure | Value |
 |---|---|
-| VREF | 618.6 mV at tt, 616.1 mV to 620.9 mV over the corners |
-| Sigma of VREF from mismatch, tt | 4.07 mV |
-| Temperature coefficient, 0 C to 85 C | 0.9 ppm/C at tt, 24.3 ppm/C at worst (slow) |
-| Ripple, peak to peak | 1.22 mV at worst (fast) |
-| Line regulation | 5.97 mV/V at worst (tt) |
-| Start-up to within 0.5 % | 13.3 us at worst (slow) |
-| Supply current, enabled, tt | 7.38 uA |
-| Supply current, off, fast | 1.9 nA |
+| VREF | 619.8 mV at tt, 618.2 mV to 621.7 mV over the corners |
+| Sigma of VREF from mismatch, tt | 3.33 mV |
+| Temperature coefficient, 0 C to 85 C | 14.1 ppm/C at tt, 33.0 ppm/C at worst (slow) |
+| Ripple, peak to peak | 1.42 mV at worst (fast) |
+| Line regulation | 1.17 mV/V at worst (tt) |
+| Start-up to within 0.5 % | 13.1 us at worst (slow) |
+| Supply current, enabled, tt | 7.90 uA |
+| Supply current, off, fast | 9.6 nA |
 
-These are whole-macro figures, with the core and the OTA extracted, from the CI run of commit 02c96d4 (Electrical characteristics gives each row with its source).
+These are whole-macro figures, with the core and the OTA extracted, from the CI run of commit 30195f7 (Electrical characteristics gives each row with its source).
 
 Two npn13G2 diodes give VBE (Q1, eight units fed by six bias units) and, against Q8 (64 units fed by two bias units), delta-VBE. A common-centroid array of cap_cmim units scales and sums them once per 4 us cycle of the 1 MHz clock,
 
@@ -31,8 +31,8 @@ and a class-AB OTA, whose offset is sampled on the same capacitors in the reset 
 |---|---|---|
 | VDD | supply | 1.08 V to 1.32 V, always on |
 | VSS | supply | ground |
-| EN | input | enable; the macro starts at the next falling CLK edge and stops at once when EN falls |
-| CLK | input | 1 MHz clock; may run while EN is low |
+| EN | input | enable; the macro starts at the next falling CLK edge, up to one clock later, and stops at once when EN falls |
+| CLK | input | 0.83 MHz to 1.0 MHz clock; may run while EN is low |
 | VREF | output | 620 mV, valid while READY is high; not driven while the macro is off |
 | READY | output | high once VREF is within 0.5 % of its final value, low while off or while VDD is out of range |
 
@@ -42,31 +42,41 @@ and a class-AB OTA, whose offset is sampled on the same capacitors in the reset 
 |---|---|---|
 | VDD | 1.08 V to 1.32 V | corners at 1.08 V (slow), 1.2 V (tt), 1.32 V (fast), and both crossings |
 | Temperature | 0 C to 85 C | 0 C (slow), 27 C (tt), 85 C (fast); the tempco bench at five temperatures |
-| CLK | 1 MHz | 5 ns edges through 1 kOhm; duty 50 % on the transistors, 30 % at one transistor point, 30 % to 70 % in the model |
+| CLK | 0.83 MHz to 1.0 MHz | 1 MHz with 5 ns edges through 1 kOhm in every bench, and 0.83 MHz to 1.11 MHz in start-up runs at the slow corner (clock range below); duty 50 % on the transistors, 30 % at one transistor point, 30 % to 70 % in the model |
 | EN | CMOS level of VDD | 5 ns edges through 1 kOhm |
 | VREF load | 2 pF and one comparator input | 2 pF of cap_cmim and the input of a dynamic comparator strobed on both CLK edges |
-| READY load | a CMOS input | no added load |
+| READY load | a CMOS input on VDD | the input of a kit buffer (sg13g2_buf_1) on VDD behind 5 fF of wire, in every whole-macro bench |
 
 The corners are tt (typical devices, 1.2 V, 27 C), slow (ss devices, worst-case passives and bipolars, 1.08 V, 0 C) and fast (ff devices, best-case passives and bipolars, 1.32 V, 85 C).
 
 ## Timing
 
-- EN rises: the enable latch sets at the next falling CLK edge, the headers bring VDDA within 5 % of VDD in at most 0.55 us, and the bias cell starts within 4.0 us.
-- The first three cycles (12 us) run with the OTA boosted. VREF is within 0.5 % of its final value 8.8 us, 13.3 us and 5.8 us after EN (tt, slow and fast).
-- READY rises 18.5 us after EN at every corner (a fixed count of cycles), when VREF is within 0.34 % of its final value at worst.
-- EN falls: the latch clears at once, the headers open and READY falls. VREF is no longer driven; no bench follows it after EN falls, so treat it as invalid until READY rises again.
+| Event | Time | Source |
+|---|---|---|
+| EN rising to the latching CLK edge | up to one clock period: the enable latch sets at the next falling CLK edge (0.985 us to 0.993 us for EN just after a falling edge at 1 MHz) | pgate_enable bench, `en_latency_us` |
+| Latching CLK edge to VDDA within 5 % of VDD | 0.19 us, 0.35 us and 0.12 us (tt, slow and fast) | pgate_enable bench, row `enable_rails` |
+| Bias cell within 1 % of its current | 3.8 us to 4.0 us after EN | biasstart bench |
+| VREF within 0.5 % of its final value | 8.73 us, 13.08 us and 5.85 us after EN (tt, slow and fast) | startup bench |
+| READY rising | 17.5 clock periods after the latching edge (four cycles of the sequencer after its reset releases), so at most 18.5 us after EN at 1 MHz, as in the benches, whose EN waits a whole clock for that edge | startup bench |
+| EN falling to READY low | 3 ns to 8 ns | pgate_enable bench |
+
+The first three cycles run with the OTA boosted. When READY rises, VREF is within 0.07 % of its final value at worst, and every later cycle mean within 0.18 mV (row settled_after_ready).
+
+Waking the macro costs VDD times the enabled supply current times the time to READY: 1.2 V x 7.90 uA x 18.5 us = 175 pJ at tt and 1 MHz. EN falling clears the latch at once, the headers open and READY falls. VREF is no longer driven; no bench follows it after EN falls, so treat it as invalid until READY rises again.
 
 ## Conditions of use
 
+**Clock range.** Every row holds at 1 MHz, the frequency of every bench. Start-up runs at the slow corner, where VREF converges slowest over the cycles after the boost, keep every row of the startup bench at 0.83 MHz and 0.91 MHz too, with READY after VREF has settled, and at 1.05 MHz and above the first cycle after READY moves toward the 0.5 mV bound of the row `settled_after_ready` (README, section Settling over cycles and the clock range). Use CLK from 0.83 MHz to 1.0 MHz. At the low end READY comes 21.2 us after EN.
+
 **Keep CLK running while EN is high.** The macro does not watch its clock. If CLK stops, the sequencer stops in whatever phase it was in, READY stays high, and VREF is held on the hold capacitor and the load (about 4 pF) against leakage alone. The model's leakage term, fitted at each corner over one 4 us cycle with the clock running (the model bench's parameters in the CI run named below), puts that drift at about 0.4 mV/ms at tt, 1.9 mV/ms at the fast corner and 0.02 mV/ms at the slow corner, so VREF would leave its 0.5 % band after about 8 ms at tt and 1.7 ms at the fast corner. This is an estimate: no run here stops the clock, and a clock stopped in the hold phase leaves VREF on the OTA, whose summing node then leaks instead. To stop the clock, clear EN first.
 
-**VDD drops.** READY follows VDD down and goes low. The dropout bench takes VDD to 0 V for 5 us with EN high, the enable latch set, the synchroniser released and ready_raw high, and ramps it back in 10 us. While VDD climbs back through its lower half, READY can follow VDD, because the logic cannot drive it low there: up to 0.68 V at the slow corner, 0.55 V at tt and 0.12 V at the fast corner in that bench. The brown-out detector then clears the latch, the macro starts again, and READY rises only after VREF is back within 0.5 %: 5.9 us after it at worst (slow). That margin moves with the clock's phase when the supply returns, by up to a cycle of VREF's settling at the slow corner; two phases were run (5.9 us and 8.5 us). Qualify READY with VDD in its range.
+**VDD drops.** READY follows VDD down and goes low. The dropout bench takes VDD to 0 V for 5 us with EN high, the enable latch set, the synchroniser released and ready_raw high, and ramps it back in 10 us. While VDD climbs back through its lower half, READY can follow VDD, because the logic cannot drive it low there: up to 0.68 V at the slow corner, 0.55 V at tt and 0.12 V at the fast corner in that bench. The brown-out detector then clears the latch, the reset timer runs, the macro starts again, and READY rises only after VREF is back within 0.5 %: 8.86 us (slow corner, CI run of commit 30195f7) after it at worst. That margin moves with the clock's phase when the supply returns, by up to a cycle of VREF's settling at the slow corner (5.9 us and 8.5 us in two phases run on an earlier design). Qualify READY with VDD in its range.
 
-**VDD comes up with EN low.** For the first 10 us to 20 us after VDD comes up, the power-on reset draws 70 nA to 310 nA, and a few microamperes for about 2 us when it releases (shutdown bench, 2 us averages; power-gating notes). After that the macro is at rest: 1.9 nA at the fast corner, 0.02 nA at tt, and below 12 nA at the slow corner, where the current is still falling at the end of the 30 us record.
+**VDD comes up with EN low.** The power-on reset holds the latch and the synchroniser clear until 1.5 us to 8 us after the end of a 10 us ramp (power-gating notes). Its timer capacitor then charges through 1.8 MOhm with a time constant near 4.3 us, so the supply current falls for some tens of microseconds: the shutdown bench, which ramps VDD in 2 us and averages over 26 us to 30 us, gives 9.55 nA at the fast corner and 85 C, and vref_pgate alone with EN low settles to 1.86 nA in a 60 us run at that corner (power-gating notes).
 
-**VDD ramps with EN high.** The powerup bench ramps VDD from 0 V in 10 us with EN tied to it. READY rises only after VREF is within 0.5 %, 2.0 us after it at worst.
+**VDD ramps with EN high.** The powerup bench ramps VDD from 0 V in 10 us with EN tied to it. READY rises only after VREF is within 0.5 %, 5.43 us after it at worst, 35.5 us after the ramp starts at the slow corner.
 
-**Noise.** ngspice has no periodic noise analysis, so the output noise is an estimate from `.noise` in the hold phase with the sampled kT/C terms added (noise bench): 321, 297 and 369 uV rms at tt, slow and fast over 10 Hz to 1 GHz. It leaves out the folding of the 250 kHz sampling and the OTA noise that the offset sampling removes, and it errs high by the hold switch's noise, counted twice. It is labelled an estimate wherever it is quoted.
+**Noise.** ngspice has no periodic noise analysis, so the output noise is an estimate from `.noise` in the hold phase with the sampled kT/C terms added (noise bench): 321, 297 and 369 uV rms at tt, slow and fast over 10 Hz to 1 GHz, on the design of commit 02c96d4, before this round's changes to the OTA and the core's layout; it has not been run since. It leaves out the folding of the 250 kHz sampling and the OTA noise that the offset sampling removes, and it errs high by the hold switch's noise, counted twice. It is labelled an estimate wherever it is quoted.
 
 **Hot end.** The kit's npn13G2 model states a VBE range of 0.65 V to 0.96 V. Both diodes run below it: Q8 near 0.5 V at 27 C and 0.45 V at 85 C, and Q1 about 80 mV above Q8. Every figure at the hot end, and the temperature coefficient, therefore rests on the diode model's extrapolation below its stated range.
 
@@ -74,45 +84,47 @@ The corners are tt (typical devices, 1.2 V, 27 C), slow (ss devices, worst-case 
 
 Each row below is a row of `signoff/vref.toml` (the macro), of `signoff/vref_supply.toml` (the macro's supply events) or of the configurations of the two drawn blocks, with the worst figure at each corner where it applies. The source column says what each figure was simulated on. In every whole-macro bench the switched-capacitor core and the OTA are their extracted layouts (Magic, with capacitance to substrate and between nets), while the bias cell, the power gating and the hold stage are schematics with estimated wire loads, because they are not drawn. `signoff` therefore labels these rows "met on the schematic".
 
-<!-- ROWS_BEGIN: generated by make datasheet-rows (doc/datasheet_rows.py) from the CI run of commit 02c96d4 -->
+<!-- ROWS_BEGIN: generated by make datasheet-rows (doc/datasheet_rows.py) from the CI run of commit 30195f7 -->
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Start-up from EN to within 0.5% of final VREF | at most 20 us | 8.762 | 13.32 | 5.815 | extracted core and OTA, RTL sequencer |
-| Box-method temperature coefficient, 0 to 85 C, five temperatures | at most 80 ppm/C | 0.8734 | 24.35 | 3.192 | extracted core and OTA, RTL sequencer |
-| Sigma of VREF, fixed-seed mismatch, 27 C (30 mismatch samples, sigma) | at most 6 mV | 4.068 |  |  | extracted core and OTA, RTL sequencer |
-| Clock ripple on VREF, peak to peak | at most 2 mV | 0.9261 | 0.9345 | 1.219 | extracted core and OTA, RTL sequencer |
-| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 5.972 | 4.613 | 3.622 | extracted core and OTA, RTL sequencer |
-| Enabled supply current after READY, sequencer and clock drivers included | at most 8 uA | 7.381 |  |  | extracted core and OTA, routed sequencer |
-| Power-down current of the whole macro, logic included | at most 100 nA |  |  | 1.884 | extracted core and OTA, routed sequencer |
-| Start-up, stretch goal | at most 10 us | 8.762 | 13.32 (missed) | 5.815 | extracted core and OTA, RTL sequencer |
-| Temperature coefficient, stretch goal | at most 40 ppm/C | 0.8734 | 24.35 | 3.192 | extracted core and OTA, RTL sequencer |
-| Settled VREF at typical | 614 to 626 mV | 618.6 |  |  | extracted core and OTA, RTL sequencer |
-| Settled VREF at every corner | 600 to 640 mV | 618.6 | 620.9 | 616.1 | extracted core and OTA, RTL sequencer |
-| OTA phase margin in the reset phase, with its switched load | at least 55 deg | 88.32 | 92.15 | 84.09 | extracted core and OTA, schematic bias and hold stage |
-| OTA phase margin in the amplify phase, with its switched load | at least 55 deg | 84.92 | 88.92 | 80.42 | extracted core and OTA, schematic bias and hold stage |
-| OTA phase margin in the hold phase, with its switched load | at least 55 deg | 103.2 | 106.4 | 98.56 | extracted core and OTA, schematic bias and hold stage |
+| Start-up from EN to within 0.5% of final VREF | at most 20 us | 8.726 | 13.08 | 5.849 | extracted core and OTA, RTL sequencer |
+| Box-method temperature coefficient, 0 to 85 C, five temperatures | at most 80 ppm/C | 14.12 | 32.99 | 6.808 | extracted core and OTA, RTL sequencer |
+| Sigma of VREF, fixed-seed mismatch, 27 C (30 mismatch samples, sigma) | at most 6 mV | 3.334 |  |  | extracted core and OTA, RTL sequencer |
+| Clock ripple on VREF, peak to peak | at most 2 mV | 1.018 | 0.7803 | 1.419 | extracted core and OTA, RTL sequencer |
+| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 1.172 | 0.8526 | 0.4275 | extracted core and OTA, RTL sequencer |
+| Enabled supply current after READY, sequencer and clock drivers included | at most 8 uA | 7.901 |  |  | extracted core and OTA, routed sequencer |
+| Power-down current of the whole macro, logic included | at most 100 nA |  |  | 9.551 | extracted core and OTA, routed sequencer |
+| Start-up, stretch goal | at most 10 us | 8.726 | 13.08 (missed) | 5.849 | extracted core and OTA, RTL sequencer |
+| Temperature coefficient, stretch goal | at most 40 ppm/C | 14.12 | 32.99 | 6.808 | extracted core and OTA, RTL sequencer |
+| Settled VREF at typical | 614 to 626 mV | 619.8 |  |  | extracted core and OTA, RTL sequencer |
+| Settled VREF at every corner | 600 to 640 mV | 619.8 | 621.7 | 618.2 | extracted core and OTA, RTL sequencer |
+| OTA phase margin in the reset phase, with its switched load | at least 55 deg | 77.82 | 82.15 | 73.7 | extracted core and OTA, schematic bias and hold stage |
+| OTA phase margin in the amplify phase, with its switched load | at least 55 deg | 74.49 | 79.12 | 69.72 | extracted core and OTA, schematic bias and hold stage |
+| OTA phase margin in the hold phase, with its switched load | at least 55 deg | 103.9 | 107.2 | 99.65 | extracted core and OTA, schematic bias and hold stage |
 | PTAT bias cell start-up to 1% of its final current | at most 5 us | 3.998 | 3.797 | 3.917 | schematic bias cell and power gating |
-| Real-number model against extracted VREF | at most 2 mV | 0.4987 | 0.7516 | 0.0993 | model against extracted core and OTA |
+| Real-number model against extracted VREF | at most 2 mV | 0.28 | 0.4527 | 0.2233 | model against extracted core and OTA |
 | Sequencer self-checking bench and reset test, failures | at most 0 | 0 |  |  | RTL |
 | Sequencer setup slack at the slow corner, 5% derate | at least 0 ns | 99.25 |  |  | routed sequencer |
 | Sequencer hold slack at the fast corner, 5% derate | at least 0 ns | 0.0981 |  |  | routed sequencer |
 | Sequencer routing violations | at most 0 | 0 |  |  | routed sequencer |
-| OTA phase margin in the reset phase with boost high, with its switched load | at least 55 deg | 68.66 | 75.13 | 64.07 | extracted core and OTA, schematic bias and hold stage |
-| OTA phase margin in the amplify phase with boost high, with its switched load | at least 55 deg | 65.28 | 72.44 | 60.34 | extracted core and OTA, schematic bias and hold stage |
-| OTA phase margin in the hold phase with boost high, with its switched load | at least 55 deg | 119 | 123.2 | 109 | extracted core and OTA, schematic bias and hold stage |
-| VDDA within 5% of VDD within one clock period of EN | at most 1 us | 0.3854 | 0.5463 | 0.322 | schematic power gating |
+| OTA phase margin in the reset phase with boost high, with its switched load | at least 55 deg | 67.45 | 73.45 | 63.22 | extracted core and OTA, schematic bias and hold stage |
+| OTA phase margin in the amplify phase with boost high, with its switched load | at least 55 deg | 64.75 | 71.36 | 59.92 | extracted core and OTA, schematic bias and hold stage |
+| OTA phase margin in the hold phase with boost high, with its switched load | at least 55 deg | 111.9 | 115.1 | 105.7 | extracted core and OTA, schematic bias and hold stage |
+| VDDA within 5% of VDD within one clock period of the latching CLK edge, the falling CLK edge that sets the enable latch | at most 1 us | 0.1851 | 0.3461 | 0.1218 | schematic power gating |
 | Bias unit current under its cascode, drain at 0.6 V, 0.6 to 1.6 times its 250 nA design value | 150 to 400 nA | 246.7 | 198.3 | 345.9 | schematic bias cell |
-| VREF error against its final value when READY rises | -0.5 to 0.5 % | -0.04625 | -0.3401 | 0.04579 | extracted core and OTA, RTL sequencer |
-| Clock ripple on VREF at slow process, top of the supply and temperature ranges (1.32 V, 85 C) | at most 2 mV |  | 1.019 |  | extracted core and OTA, RTL sequencer |
-| Start-up at fast process, bottom of the supply and temperature ranges (1.08 V, 0 C) | at most 20 us |  |  | 8.531 | extracted core and OTA, RTL sequencer |
-| Box-method temperature coefficient of the model's VREF, 0 to 85 C in 1 C steps, parameters from the corner's block runs | at most 80 ppm/C | 9.25 | 24.99 | 7.14 | model |
-| Settled VREF of the model at typical, parameters from the typical block runs | 614 to 626 mV | 619.1 |  |  | model |
-| OTA output at the end of the third amplify phase, core with ideal bias currents | 600 to 640 mV | 618.8 | 625.2 | 608.8 | extracted core, schematic OTA |
-| Open-loop DC gain into 4 pF of cap_cmim, biased by the bias cell, boost low | at least 55 dB | 65.86 | 66.16 | 64.59 | extracted OTA, schematic bias cell |
-| Open-loop DC gain with boost high | at least 55 dB | 61.69 | 62.06 | 61.11 | extracted OTA, schematic bias cell |
-| READY rises only after VREF is within 0.5%, after VDD drops to 0 V for 5 us with EN high | at least 0 us | 9.968 | 5.919 | 12.8 | extracted core and OTA, synthesised sequencer |
-| READY rises only after VREF is within 0.5%, with VDD ramped in 10 us and EN high | at least 0 us | 9.741 | 2.006 | 12.69 | extracted core and OTA, RTL sequencer |
+| VREF error against its final value when READY rises | -0.5 to 0.5 % | -0.004971 | -0.07017 | -0.004972 | extracted core and OTA, RTL sequencer |
+| Every whole cycle's mean of VREF after READY within 0.5 mV of the final value | at most 0.5 mV | 0.08686 | 0.1824 | 0.09078 | extracted core and OTA, RTL sequencer |
+| Line regulation, 1.08 V to 1.32 V, held near the schematic's figure on the extracted core | at most 1.5 mV/V | 1.172 | 0.8526 | 0.4275 | extracted core and OTA, RTL sequencer |
+| Clock ripple on VREF at slow process, top of the supply and temperature ranges (1.32 V, 85 C) | at most 2 mV |  | 1.13 |  | extracted core and OTA, RTL sequencer |
+| Start-up at fast process, bottom of the supply and temperature ranges (1.08 V, 0 C) | at most 20 us |  |  | 8.532 | extracted core and OTA, RTL sequencer |
+| Box-method temperature coefficient of the model's VREF, 0 to 85 C in 1 C steps, parameters from the corner's block runs | at most 80 ppm/C | 11.69 | 30.27 | 7.295 | model |
+| Settled VREF of the model at typical, parameters from the typical block runs | 614 to 626 mV | 620.1 |  |  | model |
+| OTA output at the end of the third hold phase, core with ideal bias currents | 600 to 640 mV | 619.7 | 625.5 | 611.3 | extracted core, schematic OTA |
+| Open-loop DC gain into 4 pF of cap_cmim, biased by the bias cell, boost low | at least 55 dB | 68.58 | 69.03 | 67.28 | extracted OTA, schematic bias cell |
+| Open-loop DC gain with boost high | at least 55 dB | 61.68 | 62.05 | 61.08 | extracted OTA, schematic bias cell |
+| READY rises only after VREF is within 0.5%, after VDD drops to 0 V for 5 us with EN high | at least 0 us | 9.954 | 8.86 | 12.76 | extracted core and OTA, synthesised sequencer |
+| READY rises only after VREF is within 0.5%, with VDD ramped in 10 us and EN high | at least 0 us | 9.778 | 5.428 | 12.65 | extracted core and OTA, RTL sequencer |
 
 <!-- ROWS_END -->
 
@@ -120,7 +132,7 @@ The stretch goals are 10 us of start-up and 40 ppm/C; a stretch row gates nothin
 
 ## Curves
 
-The curves are drawn by `make plots RUN=<run folder> MODEL=doc/model` (`doc/plots.py`) from the CI run of commit 02c96d4, and from the model sweeps in `doc/model/` (`make model-sweeps`).
+The curves are drawn by `make plots RUN=<run folder> MODEL=doc/model` (`doc/plots.py`) from the CI run of commit 30195f7, and from the model sweeps in `doc/model/` (`make model-sweeps`), which were made on the design of commit 02c96d4 and have not been run again, so the model's lines in the temperature and duty curves belong to the earlier OTA and core layout while the transistor points are today's.
 
 ![Start-up at the three corners](vref_startup.png)
 
@@ -136,10 +148,10 @@ The curves are drawn by `make plots RUN=<run folder> MODEL=doc/model` (`doc/plot
 
 | Block | Size | Drawn by |
 |---|---|---|
-| vref_core | 200.6 um x 102.1 um | `layout/vref_core.py` |
-| vref_ota | 126.3 um x 32.4 um | `layout/vref_ota.py` |
+| vref_core | 205.5 um x 102.1 um | `layout/vref_core.py` |
+| vref_ota | 126.3 um x 33.6 um | `layout/vref_ota.py` |
 
-The core's cap_cmim array holds C_F, C_A and C_B in common centroid inside a ring of dummy units, with the summing node shielded, and Q1's eight units spread through the common-centroid npn13G2 array of Q8. The OTA has a common-centroid input pair and interdigitated mirrors. Both pass the kit's KLayout DRC deck with zero errors and match their schematics in LVS (Magic and netgen). The pictures are made by `make doc/vref_core_layout.png doc/vref_ota_layout.png`.
+The core's cap_cmim array holds C_F, C_A and C_B in common centroid inside a ring of dummy units, with the summing node shielded, the reset switch's gate lines guarded so that the OTA output and the T-switch middle see both of them equally, and Q1's eight units spread through the common-centroid npn13G2 array of Q8. The OTA has a common-centroid input pair and interdigitated mirrors. Both pass the kit's KLayout DRC deck with zero errors and match their schematics in LVS (Magic and netgen). The pictures are made by `make doc/vref_core_layout.png doc/vref_ota_layout.png`.
 
 ![vref_core layout](vref_core_layout.png)
 
@@ -147,10 +159,11 @@ The core's cap_cmim array holds C_F, C_A and C_B in common centroid inside a rin
 
 ## Known limits
 
-- The stretch goal of 10 us of start-up is missed at the slow corner (13.3 us). There VREF enters its band only in the third hold phase, because the bias cell and the diodes are still settling in the first cycle (design review, LR9). The binding 20 us is met with 6.7 us to spare.
-- There is no trim. The sigma of VREF over 30 fixed-seed mismatch samples at tt is 4.07 mV, so three sigma is about 12 mV (2 %).
-- Line regulation is 6.0 mV/V at tt on the extracted core and OTA against 0.4 mV/V on their schematics. Its cause in the layout has not been found; the row's 10 mV/V is met at every corner.
+- The stretch goal of 10 us of start-up is missed at the slow corner (13.08 us). There VREF enters its band only in the third hold phase, because the bias cell and the diodes are still settling in the first cycle (design review, LR9). The binding 20 us is met with room to spare.
+- VREF does not settle within one cycle: each hold phase at the slow corner leaves 0.12 of its error, so VREF converges over a few cycles after the boost ends. READY is set four cycles after reset for that reason, and the clock is limited to 0.83 MHz to 1.0 MHz (conditions of use).
+- There is no trim. The sigma of VREF over 30 fixed-seed mismatch samples at tt is 3.33 mV, so three sigma is about 10 mV (1.6 %).
 - The bias cell, the power gating, the hold stage and the sequencer are not drawn. Their figures come from their schematics with estimated wire loads (the sequencer from its routed netlist in the supply and shutdown benches), and the macro's area is not given.
+- The enabled supply current leaves 0.10 uA (7.90 uA) to its 8 uA limit at tt.
 - The clock is not watched (conditions of use above), and READY does not watch VDD below about 0.7 V while it returns.
 - The output noise is an estimate, and the figures at the hot end rest on the diode model's extrapolation (conditions of use above).
-- The real-number model agrees with the transistors within 0.75 mV at each corner's own temperature (the row model_agreement allows 2 mV). Over temperature its curve keeps the transistors' shape within 1.0 mV of their five points at each corner (0.6 mV at tt, 1.0 mV at slow, 0.1 mV at fast), which at tt, where the transistors are flat, reads as 9 ppm/C against 0.9 ppm/C. Its start-up at the slow corner (16 us against 13 us) and its ripple are not judged against the transistors (model notes).
+- The real-number model agrees with the transistors within 0.45 mV at each corner's own temperature (the row model_agreement allows 2 mV). Its curves over temperature in doc/model come from `make model-sweeps` on the design of commit 02c96d4, before this round's changes, and have not been run again (model notes).

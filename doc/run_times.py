@@ -27,27 +27,28 @@ def run_folders(root):
 
 
 def times(folder):
-    """CPU and wall seconds of every ngspice run under the folder.
+    """CPU and wall seconds of every ngspice run under the folder, and the longest wall time.
 
-    A command bench runs several, and the wall time of its longest one is that of the whole command.
-    A command that runs no ngspice (the logic bench, the flow's report reader) has none.
+    A command bench runs several, and its own wall time is that of its longest run. A command that
+    runs no ngspice (the logic bench, the flow's report reader) has none.
     """
     found = [(float(cpu), float(wall)) for log in sorted(folder.rglob("*.log")) for cpu, wall in TIME.findall(log.read_text(errors="replace"))]
     command = folder / "command.log"
     if not command.is_file():
         if not found:
             raise SystemExit(f"{folder} holds no run time: its deck did not record one")
-        return found
+        return found, max(wall for _, wall in found)
     whole = [float(wall) for wall in BENCH.findall(command.read_text(errors="replace"))]
-    if found and len(whole) != 1:
+    if not found:
+        return found, 0.0
+    if len(whole) != 1:
         raise SystemExit(f"{command} holds {len(whole)} bench times, not one")
-    if found:
-        found[0] = (found[0][0], max(found[0][1], whole[0]))
-    return found
+    return found, max(whole[0], *(wall for _, wall in found))
 
 
 def table(root):
     groups = defaultdict(list)
+    longest = defaultdict(float)
     for folder in run_folders(root):
         parts = folder.relative_to(root).parts
         config, place = parts[0], parts[1:]
@@ -59,7 +60,9 @@ def table(root):
         else:
             corner = place[2]
             label = (config, place[1], SAMPLE.sub(", mismatch samples", corner))
-        groups[label].extend(times(folder))
+        runs, wall = times(folder)
+        groups[label].extend(runs)
+        longest[label] = max(longest[label], wall)
     if not groups:
         raise SystemExit(f"no run folders under {root}")
 
@@ -71,7 +74,7 @@ def table(root):
             continue
         cpu = sum(run[0] for run in runs)
         total += cpu
-        lines.append(f"| {config} | {bench} | {corner.replace('_', ' ')} | {len(runs)} | {cpu:.0f} | {max(run[1] for run in runs):.0f} |")
+        lines.append(f"| {config} | {bench} | {corner.replace('_', ' ')} | {len(runs)} | {cpu:.0f} | {longest[config, bench, corner]:.0f} |")
     lines.append(f"| all | | | {sum(len(runs) for runs in groups.values())} | {total:.0f} | |")
     return "\n".join(lines)
 

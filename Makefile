@@ -10,10 +10,10 @@ BLOCKS := $(basename $(notdir $(wildcard flow/schematics/*.txt)))
 NETLISTS := $(BLOCKS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all schematics placed netlists seq flow layout setup startup model-sweeps plots datasheet-rows run-times test clean
+.PHONY: all schematics placed netlists seq flow layout macro setup startup model-sweeps plots datasheet-rows run-times test clean
 .SECONDARY:
 
-all: netlists placed seq flow layout
+all: netlists placed seq flow layout macro
 
 # Place each block description as an xschem schematic and symbol
 schematics: $(BLOCKS:%=cells/%.sch)
@@ -47,6 +47,31 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	klayout -zz -r $< -rd out=$@
 	@test -s $@ || { echo "no layout written for $*"; exit 1; }
+
+# Assemble the macro from the drawn blocks and the routed sequencer
+SEQ_GDS := build/flow/results/ihp-sg13g2/vref_seq/base/6_final.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+macro: build/gds/vref.gds build/lef/vref.lef build/cells/vref.spice
+
+build/gds/vref.gds: layout/vref.py $(LAYOUTS:%=build/gds/%.gds) $(SEQ_GDS)
+	@mkdir -p build/gds
+	klayout -zz -r layout/vref.py -rd out=$@ -rd seq=$(SEQ_GDS)
+	@test -s $@ || { echo "no layout written for the macro"; exit 1; }
+
+# Write the macro's abstract with Magic, its pins made ports
+build/lef/vref.lef: build/gds/vref.gds layout/vref_lef.tcl
+	@mkdir -p build/lef
+	GDS=$(CURDIR)/$< LEF=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_lef.tcl > build/lef/vref.log 2>&1 < /dev/null \
+	  || { cat build/lef/vref.log; exit 1; }
+	@grep -q "PIN VREF" $@ || { cat build/lef/vref.log; echo "magic wrote no pins into $@"; exit 1; }
+
+# Write the netlist that the drawn macro is compared with: the top without its wire loads,
+# which LVS refuses as ideal elements, then the blocks and the routed sequencer
+build/cells/vref.spice: netlist/vref_top.spice $(NETLISTS) build/flow/vref_seq_routed.spice
+	@mkdir -p build/cells
+	{ echo "* Duty-cycled 620 mV reference as drawn, written by make from netlist/vref_top.spice"; \
+	  grep -v cparasitic netlist/vref_top.spice; cat $(NETLISTS) build/flow/vref_seq_routed.spice; } > $@
 
 # Picture a drawn block for the documents
 doc/%_layout.png: build/gds/%.gds layout/png.py

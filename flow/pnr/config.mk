@@ -21,6 +21,9 @@ export DIE_AREA = 0 0 95 95
 export CORE_AREA = 17.5 17.5 77.5 77.5
 export PLACE_DENSITY = 0.4
 
+# Pins placed for the macro's wires
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pnr/io.tcl
+
 # Keep the clock tree within the fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

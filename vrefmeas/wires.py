@@ -1,0 +1,112 @@
+"""Wire loads between blocks, from the drawn macro's extraction."""
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+GROUND = {"VSS", "0"}
+
+
+class WireError(Exception):
+    pass
+
+
+def capacitors(path):
+    """Return the ports of the extracted subcircuit and {(net, net): farads}, both orders summed into one key."""
+    text = Path(path).read_text()
+    header = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M)
+    if not header:
+        raise WireError(f"{path} holds no .subckt")
+    caps = defaultdict(float)
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc" or len(fields) < 4:
+            continue
+        try:
+            value = float(fields[3])
+        except ValueError:
+            value = float(fields[3].replace("f", "e-15"))
+        caps[tuple(sorted(fields[1:3]))] += value
+    return header.group(2).split(), caps
+
+
+def instances(top):
+    """Return [(instance, cell, [nets])] of the top netlist's blocks."""
+    found = []
+    for line in Path(top).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and not fields[-1].startswith("C=") and fields[-1].startswith("vref_"):
+            found.append((fields[0], fields[-1], fields[1:-1]))
+    return found
+
+
+def block_loads(top, extracted):
+    """Return {(net, net): farads} that the extracted blocks already carry, in the macro's names."""
+    carried = defaultdict(float)
+    for instance, cell, nets in instances(top):
+        # Keep the sequencer's own routing in the loads, since the benches simulate it without wires
+        if cell == "vref_seq":
+            continue
+        path = Path(extracted) / f"{cell}.spice"
+        if not path.is_file():
+            raise WireError(f"{path} is missing: run signoff extract on the block's configuration")
+        ports, caps = capacitors(path)
+        if len(ports) != len(nets):
+            raise WireError(f"{cell} has {len(ports)} ports in {path} and {len(nets)} nets in {top}")
+        names = dict(zip(ports, nets))
+        for (first, second), value in caps.items():
+            pair = tuple(sorted((names.get(first, f"{instance}_{first}"), names.get(second, f"{instance}_{second}"))))
+            carried[pair] += value
+    return carried
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m vrefmeas.wires", description=__doc__)
+    parser.add_argument("macro", help="the macro's flat extraction, build/extracted/vref.spice")
+    parser.add_argument("--top", default=str(ROOT / "netlist/vref_top.spice"))
+    parser.add_argument("--blocks", default=str(ROOT / "build/extracted"), help="folder of the blocks' own extractions")
+    parser.add_argument("--least", type=float, default=0.05, help="smallest coupling to list, fF")
+    args = parser.parse_args(argv)
+
+    # Read the macro and the blocks
+    try:
+        ports, macro = capacitors(args.macro)
+        carried = block_loads(args.top, args.blocks)
+        nets = {net for _, _, block_nets in instances(args.top) for net in block_nets} - set(ports) - GROUND
+    except (OSError, WireError) as error:
+        print(f"wires: {error}", file=sys.stderr)
+        return 1
+    print(f"wires: {len(macro)} capacitors in {args.macro}, inter-block nets {' '.join(sorted(nets))}", file=sys.stderr)
+
+    # Subtract what the blocks carry, net by net
+    rows = []
+    for net in sorted(nets):
+        to_ground = to_inner = 0.0
+        couplings = {}
+        for pair in set(macro) | set(carried):
+            if net not in pair:
+                continue
+            other = pair[0] if pair[1] == net else pair[1]
+            added = (macro.get(pair, 0.0) - carried.get(pair, 0.0)) * 1e15
+            if other in GROUND:
+                to_ground += added
+            elif other in nets or other in ports:
+                couplings[other] = added
+            else:
+                to_inner += added
+        rows.append((net, to_ground, to_inner, couplings))
+
+    # Print the loads and the couplings between inter-block nets
+    print(f"{'net':<10} {'to VSS fF':>10} {'to inner nets fF':>17}  couplings to other nets of the top, fF")
+    for net, to_ground, to_inner, couplings in rows:
+        listed = ", ".join(f"{other} {value:.2f}" for other, value in sorted(couplings.items(), key=lambda item: -abs(item[1]))
+                           if abs(value) >= args.least)
+        print(f"{net:<10} {to_ground:>10.2f} {to_inner:>17.2f}  {listed}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -39,6 +39,7 @@ SOURCES = {
     "flow": "routed sequencer",
     "core": "extracted core, schematic OTA",
     "ota_open": "extracted OTA, schematic bias cell",
+    "sh_droop": "extracted hold stage",
 }
 MODEL_AGAINST = "model against extracted core and OTA"
 

@@ -36,7 +36,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	cd cells && xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x -o $(CURDIR)/build/cells $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# Draw the core and the OTA with the kit's PCells
+# Draw the analog blocks with the kit's PCells
 LAYOUTS := $(basename $(notdir $(wildcard layout/vref_*.py)))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH

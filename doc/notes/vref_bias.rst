@@ -145,7 +145,9 @@ Testbench
 ``benches/biasstart.sp`` switches VDDA on through the hv header from EN at 1 us and
 prints bias_start_us, the time from the middle of the EN edge to the last sample of the unit
 current outside 1 % of its mean over the last microsecond, and startup_leg_pct, the current
-of M28, M29 and M39 at 10 us as a percent of the current of M5. It takes 8 s of CPU at tt.
+of M28, M29 and M39 at 10 us as a percent of the current of M5. Because an extracted cell keeps
+its net names but not its device names, the deck reads these four currents on replicas of the
+devices, set to the cell's node voltages at 10 us. It takes 8 s of CPU at tt.
 
 ``benches/bias_dc.sp`` runs operating points of the cell at the corner's supply, with the drain
 of the cascoded unit at 0.6 V, VDDA - 0.3 V, 0.4 V and VDDA - 0.45 V, the NMOS unit at 0.15 V,

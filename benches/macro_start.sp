@@ -16,12 +16,13 @@ xready READY VDD 0 ready_load
 * Solve as the decks on the transistor-level sequencer do
 .option klu reltol=2e-4 method=trap
 
-.save v(VREF) v(READY)
+.save v(VREF) v(READY) v(VDD)
 .control
 tran 10n 20u
+let half = mean(v(VDD)) / 2
 
 * Write the raw measures to meas.log, so that only the figures below are printed
-meas tran ready_at when v(READY)={vdd/2} rise=1 >> meas.log
+meas tran ready_at when v(READY)=$&half rise=1 >> meas.log
 meas tran vref_mean avg v(VREF) from=16u to=20u >> meas.log
 meas tran vref_low min v(VREF) from=16u to=20u >> meas.log
 meas tran vref_high max v(VREF) from=16u to=20u >> meas.log

@@ -7,7 +7,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-GROUND = {"VSS", "0"}
+GROUND = {"vss", "0"}
 
 
 class WireError(Exception):
@@ -15,7 +15,11 @@ class WireError(Exception):
 
 
 def capacitors(path):
-    """Return the ports of the extracted subcircuit and {(net, net): farads}, both orders summed into one key."""
+    """Return the ports of the extracted subcircuit and {(net, net): farads}, both orders summed into one key.
+
+    Names are taken in lower case, as ngspice reads them, because Magic writes some nets of a flat
+    extraction in the case of the blocks' ports (vdda for VDDA).
+    """
     text = Path(path).read_text()
     header = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M)
     if not header:
@@ -29,8 +33,8 @@ def capacitors(path):
             value = float(fields[3])
         except ValueError:
             value = float(fields[3].replace("f", "e-15"))
-        caps[tuple(sorted(fields[1:3]))] += value
-    return header.group(2).split(), caps
+        caps[tuple(sorted(name.lower() for name in fields[1:3]))] += value
+    return [name.lower() for name in header.group(2).split()], caps
 
 
 def instances(top):
@@ -39,7 +43,7 @@ def instances(top):
     for line in Path(top).read_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower().startswith("x") and not fields[-1].startswith("C=") and fields[-1].startswith("vref_"):
-            found.append((fields[0], fields[-1], fields[1:-1]))
+            found.append((fields[0].lower(), fields[-1], [net.lower() for net in fields[1:-1]]))
     return found
 
 
@@ -69,13 +73,15 @@ def main(argv=None):
     parser.add_argument("--top", default=str(ROOT / "netlist/vref_top.spice"))
     parser.add_argument("--blocks", default=str(ROOT / "build/extracted"), help="folder of the blocks' own extractions")
     parser.add_argument("--least", type=float, default=0.05, help="smallest coupling to list, fF")
+    parser.add_argument("--spice", type=float, metavar="FF",
+                        help="also print the loads as cparasitic lines, with the couplings of FF or more")
     args = parser.parse_args(argv)
 
     # Read the macro and the blocks
     try:
         ports, macro = capacitors(args.macro)
         carried = block_loads(args.top, args.blocks)
-        nets = {net for _, _, block_nets in instances(args.top) for net in block_nets} - set(ports) - GROUND
+        nets = {net for _, _, block_nets in instances(args.top) for net in block_nets} - GROUND
     except (OSError, WireError) as error:
         print(f"wires: {error}", file=sys.stderr)
         return 1
@@ -93,7 +99,7 @@ def main(argv=None):
             added = (macro.get(pair, 0.0) - carried.get(pair, 0.0)) * 1e15
             if other in GROUND:
                 to_ground += added
-            elif other in nets or other in ports:
+            elif other in nets:
                 couplings[other] = added
             else:
                 to_inner += added
@@ -105,6 +111,27 @@ def main(argv=None):
         listed = ", ".join(f"{other} {value:.2f}" for other, value in sorted(couplings.items(), key=lambda item: -abs(item[1]))
                            if abs(value) >= args.least)
         print(f"{net:<10} {to_ground:>10.2f} {to_inner:>17.2f}  {listed}")
+
+    # Print the loads as the top netlist holds them, the inner nets lumped with VSS
+    if args.spice is not None:
+        names = {}
+        for word in Path(args.top).read_text().split():
+            if word.lower() not in names or word != word.lower():
+                names[word.lower()] = word
+        count = 0
+        for net, to_ground, to_inner, couplings in rows:
+            load = to_ground + to_inner
+            if load > 0.005 and net not in ("vdd",):
+                count += 1
+                print(f"xw{count} {names.get(net, net)} VSS cparasitic C={load:.2f}f")
+        seen = set()
+        for net, _, _, couplings in rows:
+            for other, value in sorted(couplings.items()):
+                pair = tuple(sorted((net, other)))
+                if value >= args.spice and pair not in seen and "vdd" not in pair and not set(pair) & GROUND:
+                    seen.add(pair)
+                    count += 1
+                    print(f"xw{count} {names.get(pair[0], pair[0])} {names.get(pair[1], pair[1])} cparasitic C={value:.2f}f")
     return 0
 
 

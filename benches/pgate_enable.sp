@@ -2,6 +2,11 @@
 
 .include ../build/cells/vref_pgate.spice
 
+* Tighten the charge tolerance, as the supply decks do
+* Without it the time step collapsed at EN: on the extracted block at the slow corner as the headers
+* turned off after EN fell, and on the schematic without wire loads at tt in the supply ramp.
+.option chgtol=1e-16
+
 * EN rises at 1.3 us while CLK is high and falls at 14.3 us
 vvdd VDD 0 {vdd}
 ven en_src 0 PULSE(0 {vdd} 1.3u 5n 5n 13u 40u)

@@ -141,6 +141,12 @@ pon and rst_n low until the reset ended. With the bench as it is, the timer give
 and 6.24 us at tt, slow and fast (schematic 6.96 us, 9.17 us and 6.23 us) and the detector releases
 at 0.855 V, 0.913 V and 0.766 V (schematic 0.817 V, 0.898 V and 0.710 V).
 
+In the whole macro, with the core, the OTA and this block extracted,
+``signoff sim signoff/vref.toml startup --corner tt --samples 0 -j 1`` gives VREF 619.80 mV, a
+start-up of 8.728 us, a ripple of 1.013 mV, READY at 18.506 us and 0.087 mV of settling after
+READY. The schematic of this block gave 619.8 mV, 8.73 us and 1.02 mV in the last CI run. The
+other corners of the macro were not run.
+
 Brown-out detector on the first layout
 --------------------------------------
 

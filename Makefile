@@ -48,6 +48,9 @@ build/gds/%.gds: layout/%.py
 	klayout -zz -r $< -rd out=$@
 	@test -s $@ || { echo "no layout written for $*"; exit 1; }
 
+# The power gating's script places the devices of its block text
+build/gds/vref_pgate.gds: flow/schematics/vref_pgate.txt
+
 # Assemble the macro from the drawn blocks and the routed sequencer
 SEQ_GDS := build/flow/results/ihp-sg13g2/vref_seq/base/6_final.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

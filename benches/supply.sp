@@ -5,11 +5,9 @@
 .include ../build/flow/vref_seq_routed.spice
 .option chgtol=1e-16
 
-* Solve with KLU
-* It takes a fifth to a third less CPU than the default solver here, with the same
-* figures. The startup, tempco, line and loopgain decks keep the default solver,
-* because under KLU their operating points failed in some runs.
-.option klu
+* Solve with the default solver
+* KLU took a fifth to a third less CPU here, but with the power gating drawn its operating
+* point, taken with the macro off, failed at tt while the default solver's converged.
 
 * Solve by the trapezoidal rule to a relative tolerance of 2e-4
 .option reltol=2e-4 method=trap

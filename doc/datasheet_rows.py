@@ -19,29 +19,31 @@ BEGIN = "<!-- ROWS_BEGIN"
 END = "<!-- ROWS_END -->"
 GENERATOR = "make datasheet-rows (doc/datasheet_rows.py)"
 
-# Where each bench's figures come from. "Extracted core and OTA" means the whole macro with
-# vref_core and vref_ota from their extracted layouts and the other analog blocks as schematics.
+# Where each bench's figures come from. "All five blocks extracted" means the whole macro with
+# every analog block from its extracted layout and the wire loads between blocks from the drawn
+# macro's extraction.
 SOURCES = {
-    "startup": "extracted core and OTA, RTL sequencer",
-    "tempco": "extracted core and OTA, RTL sequencer",
-    "line": "extracted core and OTA, RTL sequencer",
-    "powerup": "extracted core and OTA, RTL sequencer",
-    "dropout": "extracted core and OTA, synthesised sequencer",
-    "supply": "extracted core and OTA, routed sequencer",
-    "shutdown": "extracted core and OTA, routed sequencer",
-    "loopgain": "extracted core and OTA, schematic bias and hold stage",
+    "startup": "all five blocks extracted, RTL sequencer",
+    "tempco": "all five blocks extracted, RTL sequencer",
+    "line": "all five blocks extracted, RTL sequencer",
+    "powerup": "all five blocks extracted, RTL sequencer",
+    "dropout": "all five blocks extracted, synthesised sequencer",
+    "supply": "all five blocks extracted, routed sequencer",
+    "shutdown": "all five blocks extracted, routed sequencer",
+    "loopgain": "extracted bias cell, core, OTA and hold stage",
     "model": "model",
     "modelfit": "model",
-    "biasstart": "schematic bias cell and power gating",
-    "pgate_enable": "schematic power gating",
-    "bias_dc": "schematic bias cell",
+    "biasstart": "extracted bias cell and power gating",
+    "pgate_enable": "extracted power gating",
+    "bias_dc": "extracted bias cell",
     "logic": "RTL",
     "flow": "routed sequencer",
     "core": "extracted core, schematic OTA",
     "ota_open": "extracted OTA, schematic bias cell",
     "sh_droop": "extracted hold stage",
+    "macro_start": "flat extraction of the drawn macro",
 }
-MODEL_AGAINST = "model against extracted core and OTA"
+MODEL_AGAINST = "model against all five blocks extracted"
 
 
 class Missing(RuntimeError):

@@ -48,9 +48,12 @@ below 0.5 mA. EN therefore waits up to one clock period for the latch: with EN r
 after a falling CLK edge, pon follows 0.985 us to 0.993 us later at the three corners
 (``en_latency_us``, Results).
 
-The synchroniser has two flops of the same kind, clocked by clk_g and cleared while pon is low
-or the power-on reset is active. rst_n therefore rises on the second rising clk_g edge after
-pon, 1.5 us after pon with a 50 % duty clock.
+The synchroniser has two flops of the same kind, cleared while pon is low or the power-on
+reset is active. Their clock clk_sync is a NOR of clk_n and second_q (MS71 to MS74), so it
+follows clk_g until the second flop is set and then stays low. rst_n therefore rises on the
+second rising clk_g edge after pon, 1.5 us after pon with a 50 % duty clock, and the flops stop
+switching once it has risen. The falling edge that clk_sync makes when second_q rises during a
+high clk_g is ignored by the rising-edge flops.
 
 When EN falls, the latch clear acts at once and pon, rst_n and READY fall within 11 ns. The
 strong pull-up of the header driver turns the headers off, and VDDA and VDDD discharge through
@@ -380,3 +383,16 @@ Dropout clear of the latch and of READY
   --at temp=85`` and ``--samples 10``), although none of the nodes moved. With MK1's n-well on
   por_c and the two devices removed, every run of that bench converges, and the detector alone
   clears the latch before the supply is back in its range.
+
+Supply current of the clocked synchroniser
+  With the block drawn, the enabled supply current of the whole macro at tt rose from 7.90 uA
+  to 8.02 uA, over its 8 uA limit (``signoff sim signoff/vref.toml supply --corner tt
+  --samples 0``). On a copy of that run with the block's extracted wiring capacitors deleted it
+  was 7.85 uA, so the block's own wiring cost 0.17 uA. The synchroniser flops, clocked by clk_g
+  as the sequencer is, swung one set or reset node of about 20 fF each at every clock edge long
+  after rst_n had risen, and clk_g itself carried 40 fF inside the block. The fix is the gated
+  clock clk_sync (section Normal operation): clk_g now carries 9.7 fF in the block, and the
+  flops hold still once the reset is released. A first NOR with clk_n at the top of its PMOS
+  stack left the operating point of the whole macro unsolved (gmin and source stepping failed in
+  the supply bench, on the schematics too), and the block alone solved only by source stepping.
+  With second_q at the top and clk_n next to the output, gmin stepping solves it as before.

@@ -120,16 +120,24 @@ let en_latency_us = (t_pon_late - t_en_late) * 1e6
 let late_en_to_vdda_us = (t_vdda_late - t_en_late) * 1e6
 print en_latency_us late_en_to_vdda_us
 
-* Ramp VDD from 0 V in 10 us with EN high
+* Ramp VDD from 0 V in 10 us with EN high, EN ramping with it as a pin tied to VDD does
+* The sources keep their DC values through the alter, and ngspice takes the operating point from
+* them, so the DC values are set to 0 V as well, or the ramp would start with a step down from VDD.
+* Inside .control {vdd/2} reads the saved node VDD, which now ramps, so the logic thresholds of
+* this run are taken at half the full supply instead.
+let half_supply = v(VDD)[0] / 2
+set half = $&half_supply
 reset
 alter vvdd pwl = [ 0 0 10u $supply ]
-alter ven pulse = [ $supply $supply 0 5n 5n 1 2 ]
+alter vvdd dc = 0
+alter ven pwl = [ 0 0 10u $supply ]
+alter ven dc = 0
 tran 20n 40u
 let release = v(xpgate.vdd_ok) - 0.5 * v(VDD)
 meas tran v_bod find v(VDD) when release=0 rise=1 >> meas.log
-meas tran t_por when v(xpgate.por)={vdd/2} fall=last >> meas.log
-meas tran t_pon_ramp when v(pon)={vdd/2} rise=1 >> meas.log
-meas tran t_rst_n_ramp when v(rst_n)={vdd/2} rise=1 >> meas.log
+meas tran t_por when v(xpgate.por)=$half fall=last >> meas.log
+meas tran t_pon_ramp when v(pon)=$half rise=1 >> meas.log
+meas tran t_rst_n_ramp when v(rst_n)=$half rise=1 >> meas.log
 meas tran pon_early max v(pon) from=0 to=t_por >> meas.log
 meas tran t_bod when release=0 rise=1 >> meas.log
 let bod_release_v = v_bod

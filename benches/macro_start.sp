@@ -13,10 +13,10 @@ xload VREF ref cclk VCMP 0 next_stage
 xref VCMP 0 ref next_stage_supply
 xready READY VDD 0 ready_load
 
-* Solve by the trapezoidal rule to a relative tolerance of 2e-4, with the default solver
-* Under KLU the operating points of the supply and dropout decks, whose sequencer is also at
-* transistor level, failed once the power gating was drawn.
-.option reltol=2e-4 method=trap
+* Solve with KLU, by the trapezoidal rule to a relative tolerance of 2e-4
+* The flat extraction is a large matrix: with the default solver a run had taken 19 CPU
+* minutes without finishing, against 4 under KLU, and its operating point converges under KLU.
+.option klu reltol=2e-4 method=trap
 
 .save v(VREF) v(READY) v(VDD)
 .control

@@ -10,6 +10,12 @@
 * decks on the transistor-level sequencer use, stopped with "timestep too small" in some runs here.
 .option reltol=2e-4
 
+* Tie every node to ground through 1 TOhm
+* With the macro off, most analog nodes are held by leakage alone, and once the power gating was
+* drawn the operating point failed in the line deck at tt and, under KLU, in the supply and
+* dropout decks. A shunt draws at most 1.3 pA, and none is set in the power-down deck.
+.option rshunt=1e12
+
 .save v(VREF) v(VDD)
 .control
 alter vvdd dc=1.08

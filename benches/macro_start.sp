@@ -18,6 +18,12 @@ xready READY VDD 0 ready_load
 * minutes without finishing, against 4 under KLU, and its operating point converges under KLU.
 .option klu reltol=2e-4 method=trap
 
+* Tie every node to ground through 1 TOhm
+* With the macro off, most analog nodes are held by leakage alone, and once the power gating was
+* drawn the operating point failed in the line deck at tt and, under KLU, in the supply and
+* dropout decks. A shunt draws at most 1.3 pA, and none is set in the power-down deck.
+.option rshunt=1e12
+
 .save v(VREF) v(READY) v(VDD)
 .control
 tran 10n 20u

@@ -233,6 +233,8 @@ def test_an_ngspice_error_line_is_caught():
     assert modelbench.ERROR_LINE.search("Error: no such vector v(x)")
     assert modelbench.ERROR_LINE.search("doAnalyses: TRAN:  Timestep too small")
     assert not modelbench.ERROR_LINE.search("Note: Dynamic gmin stepping completed")
+    assert not modelbench.ERROR_LINE.search("Warning: singular matrix:  check node xbias.net_8_7_62_01")
+    assert modelbench.ERROR_LINE.search("Error: The operating point could not be simulated successfully.")
 
 
 def test_trace_figures_of_a_settled_trace(tmp_path):

@@ -26,7 +26,9 @@ HOLD_SIZE = (36e-6, 36e-6)
 # The core run's last cycle starts here: reset to 13 us, amplify to 16 us, hold closed from 14 to 15.5 us
 LAST = 12e-6
 CYCLE = post.CYCLE
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix", re.I | re.M)
+# A singular matrix that gmin stepping then resolves is only a warning, so the failed solution
+# is caught by its own error line instead.
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 UNIT_FEED = "xfeed fd vbp VDDA VDDA sg13_lv_pmos w=2u l=10u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
 REPLICA_CM = ("XMCM inp vbp VDDA VDDA sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
@@ -274,12 +276,15 @@ def macro(corner, name, duty=0.5, temperature=None, stop_us=31):
     if not library.is_file():
         raise MeasureError(f"{library} is missing: run make seq")
     option = f"option temp={temperature:g}\n" if temperature is not None else ""
+
+    # Tie every node to ground through 1 TOhm, as the startup deck does, for the operating point
+    # with the macro off
     body = f"""{(ROOT / "netlist/vref_top.spice").read_text()}
 {next_stage()}
 {cosim}
 {buffer_cell()}
 xdut VDD 0 EN CLK VREF READY vref
-.option reltol=2e-4
+.option reltol=2e-4 rshunt=1e12
 vcmp VCMP 0 1.2
 vcclk cclk 0 PULSE(0 1.2 0.5u 5n 5n {high:.4g} {low:g})
 xload VREF ref cclk VCMP 0 next_stage

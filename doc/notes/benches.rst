@@ -216,3 +216,13 @@ READY's load
 ------------
 
 Every whole-macro deck loads READY with ``ready_load`` (``benches/next_stage.spice``): 5 fF of wire and the input of a kit buffer (sg13g2_buf_1) on VDD, the next stage a user would connect. Before it, READY had no load, and at its rising edge it kicked 0.2 V below VSS for half a nanosecond at the slow corner.
+
+KLU and the drawn power gating
+------------------------------
+
+Once the power gating was drawn, the operating point of the supply deck at tt failed under KLU: gmin stepping, source stepping and the transient fallback all stopped, with the macro off, VDDA discharged and most analog nodes held only by leakage. The dropout deck's first operating point failed the same way, and the first CI run of this design (commit 8dac880) lost the line run at tt to the same failure under the default solver. A copy of each run with its transient cut to 50 ns converged once every node was tied to ground through 1 TOhm (``.option rshunt=1e12``): the line run at tt under the default solver, and the supply run at tt and the dropout runs at tt and slow under KLU. The startup, line, supply, dropout and macro decks and the model bench's macro deck now set it, and the supply and dropout decks keep KLU. A shunt draws at most 1.3 pA; the power-down deck, whose operating point is taken at 0 V and whose figure is a few nanoamps, sets none. Without the shunts and under the default solver the supply run at tt had taken 271 s of CPU against 253 s under KLU, both with other simulations on the machine. The macro's own deck on the flat extraction needs KLU: with the default solver a run had taken 19 CPU minutes without finishing, against about 4 under KLU.
+
+Thresholds on a ramping supply
+------------------------------
+
+Inside ``.control``, ``{vdd/2}`` reads the saved node VDD rather than the corner's parameter. The pgate_enable deck's ramp run therefore compared pon and rst_n with a threshold that ramped with the supply, and it altered VDD into a ramp while the source kept its DC value, so that ngspice took the operating point at the full supply and the ramp began with a step down to 0 V. On the extracted power gating ``ramp_rst_n_us`` read 0.2 ns to 0.5 ns at every corner. The deck now sets the DC values of VDD and EN to 0 V, ramps EN with VDD as a pin tied to the supply does, and takes the thresholds of that run at half the full supply, measured before the ramp. rst_n then rises at 17.03 us, 22.05 us and 14.02 us at tt, slow and fast, 1.5 us after pon (power-gating notes).

@@ -65,11 +65,11 @@ Verification
 Figure at tt                  Flat extraction
 ============================  ==================
 VREF, 16 us to 20 us          620.04 mV
-READY                         19.51 us
+READY, from EN at 1 us        19.51 us
 VREF ripple, 16 us to 20 us   1.19 mV
 ============================  ==================
 
-These come from ``signoff sim signoff/vref_macro.toml macro_start --corner tt`` at commit ff1ee07, a run of 246 s of CPU. READY rises about one clock later than in the benches on the RTL sequencer (18.5 us), because the extracted power gating and sequencer take longer from EN to the first gated clock edge.
+These come from the CI run of commit 8dac880 (274.7 s of CPU). READY rises 18.5 us after EN, as in the benches on the RTL sequencer. The deck solves under KLU, because the flat extraction is a large matrix: with the default solver a run had taken 19 CPU minutes without finishing, against about 4 under KLU.
 
 Wire loads
 ----------

@@ -153,14 +153,18 @@ Run the start-up bench at typical, which builds the netlists and the sequencer a
 
     make startup
 
-Draw the core and the OTA into `build/gds/`, and picture them for the documents:
+Draw the five analog blocks into `build/gds/`, assemble the macro with the routed sequencer (its GDS, its LEF abstract in `build/lef/` and the netlist that LVS compares it with), and picture the macro for the documents:
 
     make layout
-    make doc/vref_core_layout.png doc/vref_ota_layout.png
-
-Place and route the sequencer with the kit's stock OpenROAD flow (the supply and shutdown benches simulate its routed netlist):
-
     make flow
+    make macro
+    make doc/vref_layout.png
+
+`make flow` places and routes the sequencer with the kit's stock OpenROAD flow, with its pins where the macro's wires meet them; the supply and shutdown benches simulate its routed netlist.
+
+Read the wire loads between blocks from the macro's extraction, after extracting the macro and each block (`signoff extract signoff/vref_macro.toml vref`, and `signoff extract signoff/vref_X.toml vref_X` for each block), which prints the lines that `netlist/vref_top.spice` holds:
+
+    python3 -m vrefmeas.wires build/extracted/vref.spice --spice 0.5
 
 Sweep the real-number model over temperature at each corner and over clock duty at tt, which rewrites `doc/model/` (about 12 CPU minutes):
 
@@ -181,7 +185,7 @@ Run the measurement tests:
 
 ## Sign-off
 
-The project needs the `signoff` command. CI builds everything from source and runs `signoff run` on each configuration in `signoff/`. `signoff/vref.toml` simulates every bench at the typical, slow and fast corners, with a 30-sample fixed-seed mismatch run for the sigma row, and holds each figure to the specification's locked limits in `signoff/vref.limits.toml`. `signoff/vref_supply.toml` holds the two supply-event rows (VDD ramped with EN high, and a 5 us dropout of VDD), with the same macro, drawn blocks and corners. `signoff/vref_core.toml` and `signoff/vref_ota.toml` check the drawn blocks: DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row of each block on its extracted netlist. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs the `signoff` command. CI builds everything from source and runs `signoff run` on each configuration in `signoff/`. `signoff/vref.toml` simulates every bench at the typical, slow and fast corners, with a 30-sample fixed-seed mismatch run for the sigma row, and holds each figure to the specification's locked limits in `signoff/vref.limits.toml`. `signoff/vref_supply.toml` holds the two supply-event rows (VDD ramped with EN high, and a 5 us dropout of VDD), with the same macro, drawn blocks and corners. `signoff/vref_core.toml`, `vref_ota.toml`, `vref_bias.toml`, `vref_sh.toml` and `vref_pgate.toml` check the five drawn blocks: DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row of each block on its extracted netlist. `signoff/vref_macro.toml` checks the assembled macro: DRC, LVS of the flat layout against the top netlist with the five blocks and the routed sequencer, its LEF abstract, and one row on its flat extraction at tt. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## Simulation time
 
@@ -296,9 +300,9 @@ The decks now solve by the trapezoidal rule to a relative tolerance of 2e-4 (`me
 | `rtl/` | the SystemVerilog sequencer |
 | `model/` | the real-number model of the core, OTA and hold stage, and its bench around the sequencer |
 | `benches/` | one ngspice deck a bench, the next-stage load, and the sequencer's Verilator bench and Icarus reset test |
-| `vrefmeas/` | measurement code that turns bench waveforms into figures, fits the model's parameters, and runs the model and tempco benches |
+| `vrefmeas/` | measurement code that turns bench waveforms into figures, fits the model's parameters, runs the model and tempco benches, and reads the wire loads between blocks from the macro's extraction |
 | `tests/` | pytest tests of the measurement code, with planted faults in `tests/faults/` |
-| `layout/` | the KLayout scripts that draw `vref_core` and `vref_ota` into `build/gds/`, and the script that pictures a layout |
+| `layout/` | the KLayout scripts that draw the five analog blocks into `build/gds/`, the script that assembles the macro (`vref.py`), Magic's script for its abstract, and the script that pictures a layout |
 | `flow/` | the sequencer's build (`build_seq.sh`), its place and route by the stock OpenROAD flow (`pnr_seq.sh`, `pnr/`), and the logic bench's script |
-| `signoff/` | the sign-off configurations (the macro, its supply events, and the two drawn blocks), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the macro's rows, its supply events, the five drawn blocks and the assembled macro), the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table, notes of each block with the design failures met, the model sweeps, the curves and layout pictures, and the scripts that write the datasheet's table, its curves and the simulation-time table |

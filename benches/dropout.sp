@@ -4,9 +4,9 @@
 .include ../build/seq/vref_seq_gl.spice
 .option chgtol=1e-16
 
-* Solve with KLU
-* It takes a fifth to a third less CPU than the default solver here, with the same figures.
-.option klu
+* Solve with the default solver
+* Under KLU the operating point that starts the transient failed at fast with the power gating
+* drawn, even with the shunts below, and converged under the default solver at every corner.
 
 * Tie every node to ground through 1 TOhm
 * With the macro off, most analog nodes are held by leakage alone, and once the power gating was

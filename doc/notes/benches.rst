@@ -220,7 +220,7 @@ Every whole-macro deck loads READY with ``ready_load`` (``benches/next_stage.spi
 KLU and the drawn power gating
 ------------------------------
 
-Once the power gating was drawn, the operating point of the supply deck at tt failed under KLU: gmin stepping, source stepping and the transient fallback all stopped, with the macro off, VDDA discharged and most analog nodes held only by leakage. The dropout deck's first operating point failed the same way, and the first CI run of this design (commit 8dac880) lost the line run at tt to the same failure under the default solver. A copy of each run with its transient cut to 50 ns converged once every node was tied to ground through 1 TOhm (``.option rshunt=1e12``): the line run at tt under the default solver, and the supply run at tt and the dropout runs at tt and slow under KLU. The startup, line, supply, dropout and macro decks and the model bench's macro deck now set it, and the supply and dropout decks keep KLU. A shunt draws at most 1.3 pA; the power-down deck, whose operating point is taken at 0 V and whose figure is a few nanoamps, sets none. Without the shunts and under the default solver the supply run at tt had taken 271 s of CPU against 253 s under KLU, both with other simulations on the machine. The macro's own deck on the flat extraction needs KLU: with the default solver a run had taken 19 CPU minutes without finishing, against about 4 under KLU.
+Once the power gating was drawn, the operating point of the supply deck at tt failed under KLU: gmin stepping, source stepping and the transient fallback all stopped, with the macro off, VDDA discharged and most analog nodes held only by leakage. The dropout deck's first operating point failed the same way, and the first CI run of this design (commit 8dac880) lost the line run at tt to the same failure under the default solver. A copy of each run with its transient cut to 50 ns converged once every node was tied to ground through 1 TOhm (``.option rshunt=1e12``): the line run at tt under the default solver, and the supply run at tt and the dropout runs at tt and slow under KLU. The startup, line, supply, dropout and macro decks and the model bench's macro deck now set it, and the supply deck keeps KLU. The dropout deck does not: in the CI run of commit b327f5e its operating point at fast failed under KLU with the shunts, while a copy of each corner's run under the default solver converged. A shunt draws at most 1.3 pA; the power-down deck, whose operating point is taken at 0 V and whose figure is a few nanoamps, sets none. Without the shunts and under the default solver the supply run at tt had taken 271 s of CPU against 253 s under KLU, both with other simulations on the machine. The macro's own deck on the flat extraction needs KLU: with the default solver a run had taken 19 CPU minutes without finishing, against about 4 under KLU.
 
 Thresholds on a ramping supply
 ------------------------------

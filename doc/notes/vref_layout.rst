@@ -64,12 +64,12 @@ Verification
 ============================  ==================
 Figure at tt                  Flat extraction
 ============================  ==================
-VREF, 16 us to 20 us          620.04 mV
+VREF, 16 us to 20 us          620.22 mV
 READY, from EN at 1 us        19.51 us
-VREF ripple, 16 us to 20 us   1.19 mV
+VREF ripple, 16 us to 20 us   1.23 mV
 ============================  ==================
 
-These come from the CI run of commit 8dac880 (274.7 s of CPU). READY rises 18.5 us after EN, as in the benches on the RTL sequencer. The deck solves under KLU, because the flat extraction is a large matrix: with the default solver a run had taken 19 CPU minutes without finishing, against about 4 under KLU.
+These come from the CI run of commit 0bcec6d (289.1 s of CPU). The first CI run of the macro (commit 8dac880), before the decks tied their nodes to ground through 1 TOhm for the operating point (bench notes), gave 620.04 mV and 1.19 mV. READY rises 18.5 us after EN, as in the benches on the RTL sequencer. The deck solves under KLU, because the flat extraction is a large matrix: with the default solver a run had taken 19 CPU minutes without finishing, against about 4 under KLU.
 
 Wire loads
 ----------

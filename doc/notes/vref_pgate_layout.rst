@@ -6,8 +6,8 @@ The power gate ``vref_pgate`` is drawn by ``layout/vref_pgate.py`` from the kit'
 their sizes from ``flow/schematics/vref_pgate.txt``, places them in the order that it lists, and
 draws the gate contacts, the Metal1 risers, the Metal2 tracks, the Metal3 lines and the capacitor
 plates itself. You build the GDS with ``make build/gds/vref_pgate.gds`` and sign it off with
-``signoff run signoff/vref_pgate.toml -j 2``. The block measures 230.68 um by 64.00 um
-(14764 um2).
+``signoff run signoff/vref_pgate.toml -j 2``. The block measures 233.94 um by 64.00 um
+(14972 um2).
 
 Floorplan
 ---------
@@ -29,8 +29,8 @@ Capacitors          CH3, CH1 and CH2 (58 um), CB1 and the stack of CR1 and CR2 (
 ==================  ===========================================================================
 
 The groups of the logic stand from left to right as the header driver with the discharge devices
-MH3 and MH4, the enable latch, its clear, the clock gate, the synchroniser clear, the two
-synchroniser flops with the reset driver, the ready isolation, and the power-on reset with the
+MH3 and MH4, the enable latch, its clear, the clock gate, the synchroniser clear with the
+synchroniser's clock gate (MS71 to MS74), the two synchroniser flops with the reset driver, the ready isolation, and the power-on reset with the
 brown-out detector. Each device is one PCell on its own diffusion, 0.5 um from its neighbours.
 The NMOS devices bring their drains, sources and gates up to their tracks on Metal1, and the PMOS
 devices bring theirs down on Metal3, so a riser of either row can stand at any place along the
@@ -131,15 +131,17 @@ those of the schematic, because every node of the latch clear and its drivers no
 to 50 fF of wiring (pon 52 fF, on_qb 25 fF, clrn_e 19 fF) where the schematic had only gates.
 No row bounds them, and rst_n still falls within 38 ns of EN at the slow corner.
 
-The supply-ramp figures of the deck are not yet trustworthy on the extraction. The deck's third run
-alters VDD into a ramp, and ngspice takes its operating point at VDD's DC value ("vvdd: dc value
-used for op instead of transient time=0 value", also on the schematic), so the ramp starts with
-VDD falling from the full supply to 0 V in one time step. On the extraction rst_n then crosses
-VDD/2 at 0.5 ns (``ramp_rst_n_us``) at every corner, and at the fast corner pon crosses it at
-2.32 us (``ramp_pon_us``). A copy of the fast run with VDD ramped from 0 V in a deck of its own held
-pon and rst_n low until the reset ended. With the bench as it is, the timer gives 7.55 us, 11.06 us
-and 6.24 us at tt, slow and fast (schematic 6.96 us, 9.17 us and 6.23 us) and the detector releases
-at 0.855 V, 0.913 V and 0.766 V (schematic 0.817 V, 0.898 V and 0.710 V).
+The deck's supply-ramp run read its thresholds from the ramping node VDD and started from an
+operating point at the full supply, so on the extraction rst_n seemed to cross VDD/2 at 0.5 ns
+(``ramp_rst_n_us``) at every corner. The deck now ramps EN with VDD from 0 V and takes the
+thresholds at half the full supply (bench notes, section Thresholds on a ramping supply), and the
+ramp figures on the extraction are in the block notes (section Power-on reset).
+
+The table above comes from the block before its synchroniser's clock was gated (block notes,
+section Supply current of the clocked synchroniser). With the gate, the extraction holds 966.7 fF
+of wiring, clk_g 9.7 fF of it against 39.9 fF, and the row enable_rails gives 0.145 us, 0.268 us
+and 0.097 us at tt, slow and fast (``signoff sim signoff/vref_pgate.toml pgate_enable --corner
+tt,slow,fast --samples 0`` at commit d9aeb80).
 
 In the whole macro, with the core, the OTA and this block extracted,
 ``signoff sim signoff/vref.toml startup --corner tt --samples 0 -j 1`` gives VREF 619.80 mV, a

@@ -17,62 +17,70 @@ baobab-vref is a duty-cycled 620 mV reference macro for the always-on domain of 
 
 ## Results
 
-The figures come from the `.ci/run` of commit 30195f7 (attempt 3 under Simulation time) on a clean clone with an empty HOME, which passed: SIGNOFF PASS for vref, vref_supply, vref_core and vref_ota. Its `signoff run` of `signoff/vref.toml` and of `signoff/vref_supply.toml` (the supply ramp and dropout benches, in a configuration of their own so that CI runs them beside the rest) simulated every whole-macro bench with `vref_core` and `vref_ota` taken from their extracted layouts (Magic, capacitance only) and the other three analog blocks from their schematics, which are not drawn, so signoff labels each analog row "met on the schematic". Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones. The datasheet (`doc/datasheet.md`) gives every row with the source of each figure.
+The figures come from the `.ci/run` of commit 0bcec6d (attempt 3 of this round under Simulation time) on a clean clone with an empty HOME, which passed: SIGNOFF PASS for vref, vref_supply, the five drawn blocks and the assembled macro. Its `signoff run` of `signoff/vref.toml` and of `signoff/vref_supply.toml` (the supply ramp and dropout benches, in a configuration of their own so that CI runs them beside the rest) simulated every whole-macro bench with all five analog blocks taken from their extracted layouts (Magic, capacitance only) and the wires between the blocks as the loads read from the drawn macro's extraction (`netlist/vref_top.spice`, section Wire loads of the macro layout notes). READY's load, a kit buffer, is the kit's layout extracted too. The supply, shutdown and dropout decks simulate the sequencer as kit cells from the kit's netlists, and the pgate_enable deck its kit-cell loads, so signoff labels their rows "met on the schematic". Slow is ss, 1.08 V and 0 C with worst-case passives and bipolars; fast is ff, 1.32 V and 85 C with best-case ones. The datasheet (`doc/datasheet.md`) gives every row with the source of each figure.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Start-up from EN to within 0.5 % | at most 20 us | 8.73 us | 13.08 us | 5.85 us | startup |
-| VREF | 614 to 626 mV at tt, 600 to 640 mV | 619.8 mV | 621.7 mV | 618.2 mV | startup |
-| Ripple on VREF, peak to peak | at most 2 mV | 1.02 mV | 0.78 mV | 1.42 mV | startup |
-| Temperature coefficient, box method, 0 to 85 C | at most 80 ppm/C | 14.1 ppm/C | 33.0 ppm/C | 6.8 ppm/C | tempco |
-| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 1.17 mV/V | 0.85 mV/V | 0.43 mV/V | line |
-| Enabled supply current after READY | at most 8 uA | 7.90 uA |  |  | supply |
-| Power-down current at rest, CLK running | at most 100 nA |  |  | 9.55 nA | shutdown |
-| Bias cell start-up to 1 % | at most 5 us | 4.00 us | 3.80 us | 3.92 us | biasstart |
-| Model against the extracted macro | at most 2 mV | 0.28 mV | 0.45 mV | 0.22 mV | model |
-| READY after VREF settles, VDD ramped with EN high | at least 0 us | 9.78 us | 5.43 us | 12.65 us | powerup |
-| READY after VREF settles, after a 5 us dropout of VDD | at least 0 us | 9.95 us | 8.86 us | 12.76 us | dropout |
-| VREF error when READY rises | -0.5 to 0.5 % | -0.005 % | -0.070 % | -0.005 % | startup |
-| Every cycle mean after READY from the final value | at most 0.5 mV | 0.087 mV | 0.182 mV | 0.091 mV | startup |
-| Line regulation, the extraction's own row | at most 1.5 mV/V | 1.17 mV/V | 0.85 mV/V | 0.43 mV/V | line |
-| VDDA within 5 % of VDD after the latching CLK edge | at most 1 us | 0.19 us | 0.35 us | 0.12 us | pgate_enable |
+| Start-up from EN to within 0.5 % | at most 20 us | 8.72 us | 12.88 us | 5.84 us | startup |
+| VREF | 614 to 626 mV at tt, 600 to 640 mV | 620.0 mV | 621.9 mV | 618.2 mV | startup |
+| Ripple on VREF, peak to peak | at most 2 mV | 1.01 mV | 0.81 mV | 1.28 mV | startup |
+| Temperature coefficient, box method, 0 to 85 C | at most 80 ppm/C | 13.0 ppm/C | 32.2 ppm/C | 5.9 ppm/C | tempco |
+| Line regulation, 1.08 V to 1.32 V | at most 10 mV/V | 1.37 mV/V | 0.99 mV/V | 0.63 mV/V | line |
+| Enabled supply current after READY | at most 8 uA | 7.91 uA |  |  | supply |
+| Power-down current at rest, CLK running | at most 100 nA |  |  | 9.88 nA | shutdown |
+| Bias cell start-up to 1 % | at most 5 us | 4.18 us | 4.23 us | 3.95 us | biasstart |
+| Model against the extracted macro | at most 2 mV | 0.09 mV | 0.27 mV | 0.08 mV | model |
+| READY after VREF settles, VDD ramped with EN high | at least 0 us | 9.79 us | 5.63 us | 12.66 us | powerup |
+| READY after VREF settles, after a 5 us dropout of VDD | at least 0 us | 9.95 us | 9.01 us | 12.76 us | dropout |
+| VREF error when READY rises | -0.5 to 0.5 % | -0.007 % | -0.065 % | -0.010 % | startup |
+| Every cycle mean after READY from the final value | at most 0.5 mV | 0.088 mV | 0.160 mV | 0.093 mV | startup |
+| Line regulation, the extraction's own row | at most 1.5 mV/V | 1.37 mV/V | 0.99 mV/V | 0.63 mV/V | line |
+| VDDA within 5 % of VDD after the latching CLK edge | at most 1 us | 0.15 us | 0.27 us | 0.10 us | pgate_enable |
 | Bias unit current | 150 to 400 nA | 247 nA | 198 nA | 346 nA | bias_dc |
-| Model's temperature coefficient, 0 to 85 C in 1 C steps | at most 80 ppm/C | 11.7 ppm/C | 30.3 ppm/C | 7.3 ppm/C | model |
-| Sigma of VREF, 30 fixed-seed samples at tt | at most 6 mV | 3.33 mV | | | startup |
-| Ripple at ss, 1.32 V and 85 C | at most 2 mV | | 1.13 mV | | startup |
+| Model's temperature coefficient, 0 to 85 C in 1 C steps | at most 80 ppm/C | 12.0 ppm/C | 30.5 ppm/C | 7.5 ppm/C | model |
+| Hold stage droop over one cycle | at most 0.2 mV | 0.0002 mV | 0.0000 mV | 0.0071 mV | sh_droop |
+| Sigma of VREF, 30 fixed-seed samples at tt | at most 6 mV | 4.33 mV | | | startup |
+| Ripple at ss, 1.32 V and 85 C | at most 2 mV | | 1.03 mV | | startup |
 | Start-up at ff, 1.08 V and 0 C | at most 20 us | | | 8.53 us | startup |
-| Model's VREF at tt | 614 to 626 mV | 620.1 mV | | | modelfit |
+| Model's VREF at tt | 614 to 626 mV | 620.0 mV | | | modelfit |
+| VREF of the drawn macro's flat extraction, after READY | 614 to 626 mV | 620.2 mV | | | macro_start |
 
-The logic and flow rows run once, with no analog corner: no failures in the sequencer's bench and reset test, setup and hold slack of 99.25 ns and 0.098 ns at the slow and fast Liberty corners with a 5 % derate, and no routing violations. The phase margins of the OTA with its switched load are at least 59.9 degrees in every phase, with boost low and high, at every corner (loopgain bench). The stretch goals are 10 us of start-up, met at tt and fast and missed at slow (finding LR9 of the design review), and 40 ppm/C, met at every corner. READY rises 18.5 us after EN at every corner. The output noise, an estimate from `.noise` (`signoff sim signoff/vref.toml noise --corner tt,slow,fast`, a bench with no row), was 321, 297 and 369 uV rms at tt, slow and fast on the design of commit 02c96d4 and has not been run again since.
+The logic and flow rows run once, with no analog corner: no failures in the sequencer's bench and reset test, setup and hold slack of 99.20 ns and 0.100 ns at the slow and fast Liberty corners with a 5 % derate, and no routing violations. The phase margins of the OTA with its switched load are at least 59.9 degrees in every phase, with boost low and high, at every corner (loopgain bench). The stretch goals are 10 us of start-up, met at tt and fast and missed at slow (finding LR9 of the design review), and 40 ppm/C, met at every corner. READY rises 18.5 us after EN at every corner. The sigma of VREF is 4.33 mV, against 3.33 mV before the bias cell, the hold stage and the power gating were extracted. The samples are fixed-seed draws over the devices of the netlists simulated, which the extraction changed, and no run compared the two sets of draws. The output noise, an estimate from `.noise` (`signoff sim signoff/vref.toml noise --corner tt,slow,fast`, a bench with no row), was 321, 297 and 369 uV rms at tt, slow and fast on the design of commit 02c96d4, and 306 uV rms at tt on this design with the bias cell and the hold stage extracted (`signoff sim signoff/vref.toml noise --corner tt --samples 0` on the netlists of commit 6e9ccdb).
 
 Every planted fault is caught in the same run: `cb_old_count` (C_B left at its count before VREF was centred, caught at the fast corner by the core row `core_out` in `signoff/vref_core.toml`), `q1_feed_on_q8` (a Q1 feed unit's drain on the Q8 node, caught by the model row `model_vref_typical`), `seq_binary_count` (the sequencer's terminal count compared in binary with its Gray counter, caught by the logic bench) and `mb2_gate_on_s1` (a switch gate of the core's layout tapped onto the wrong phase track, caught by LVS in `signoff/vref_core.toml`).
 
-The drawn blocks pass their own configurations (`signoff run signoff/vref_core.toml` and `signoff/vref_ota.toml`, in the same CI run): zero DRC errors in the kit's KLayout deck, an LVS match, and their own rows on the extracted netlist.
+### Drawn blocks and the macro
+
+Every analog block is drawn by a KLayout script of its own from the kit's PCells, and `layout/vref.py` assembles them with the sequencer's routed GDS into the macro (macro layout notes). Each passes its own configuration in the same CI run: zero DRC errors in the kit's KLayout deck, an LVS match, and its own row on the extracted netlist. The macro's configuration also checks its LEF abstract, with the six pins, and runs its row on the flat extraction with the sequencer at transistor level.
 
 | Block | Size | Wiring capacitance | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
+| vref (macro) | 248.0 um x 316.0 um (78,370 um²) | 3577 fF | VREF after READY on the flat extraction, 614 to 626 mV | 620.2 mV | | |
 | vref_core | 205.5 um x 102.1 um | 1252 fF | OTA output at the end of the third hold, 600 to 640 mV | 619.7 mV | 625.5 mV | 611.3 mV |
+| vref_pgate | 233.9 um x 64.0 um | 967 fF | VDDA within 5 % of VDD after the latching edge, at most 1 us | 0.15 us | 0.27 us | 0.10 us |
+| vref_bias | 80.0 um x 75.8 um | 429 fF | unit current, 150 to 400 nA | 247 nA | 198 nA | 346 nA |
 | vref_ota | 126.3 um x 33.6 um | 218 fF | open-loop gain, at least 55 dB | 68.6 dB | 69.0 dB | 67.3 dB |
 | | | | open-loop gain with boost high, at least 55 dB | 61.7 dB | 62.1 dB | 61.1 dB |
+| vref_sh | 50.0 um x 37.4 um | 30 fF | droop over one cycle, at most 0.2 mV | 0.0002 mV | 0.0000 mV | 0.0071 mV |
 
-The layouts are pictured in `doc/vref_core_layout.png` and `doc/vref_ota_layout.png` (`make doc/vref_core_layout.png doc/vref_ota_layout.png`), and described in their notes in `doc/notes/`.
+The sequencer (95 um by 95 um) is placed and routed by the stock flow with its pins fixed where the macro's wires meet them. The layouts are pictured in `doc/` (`make doc/vref_layout.png` and the same for each block) and described in their notes in `doc/notes/`.
 
-![vref_core layout](doc/vref_core_layout.png)
-
-![vref_ota layout](doc/vref_ota_layout.png)
+![vref macro layout](doc/vref_layout.png)
 
 ### Schematic against extraction
 
-At tt the extracted core and OTA move the figures as below. The schematic figures come from `signoff sim signoff/vref.toml startup line --corner tt --samples 0 --at vdd=1.2 --at temp=27 --schematic` on commit 30195f7, the extracted ones from the CI run of that commit. The temperature coefficient on the schematics was 12.08 ppm/C at tt on commit bf886a8 (core layout notes) and was not run again.
+At tt the extraction of all five blocks moves the figures as below. The schematic figures come from `signoff sim signoff/vref.toml startup line tempco supply --corner tt --samples 0 --at vdd=1.2 --at temp=27 --schematic` on commit 0bcec6d, which simulates the five blocks from their schematics with the same wire loads between them, the extracted ones from the CI run above.
 
 | Figure at tt | Schematic | Extracted | Shift |
 |---|---|---|---|
-| VREF | 620.59 mV | 619.80 mV | -0.79 mV |
-| Ripple | 1.01 mV | 1.02 mV | +0.01 mV |
-| Start-up | 8.69 us | 8.73 us | +0.04 us |
-| Line regulation | 0.44 mV/V | 1.17 mV/V | +0.73 mV/V |
+| VREF | 620.78 mV | 619.96 mV | -0.82 mV |
+| Ripple | 1.06 mV | 1.01 mV | -0.05 mV |
+| Start-up | 8.69 us | 8.72 us | +0.03 us |
+| Temperature coefficient | 12.6 ppm/C | 13.0 ppm/C | +0.4 ppm/C |
+| Line regulation | 0.40 mV/V | 1.37 mV/V | +0.97 mV/V |
+| Enabled supply current | 7.75 uA | 7.91 uA | +0.16 uA |
 
-Line regulation on the extraction was 5.97 mV/V until the reset switch's gate lines were guarded (finding ER6, core layout notes); it is now within 1 mV/V of the schematic's.
+Line regulation on the extraction was 5.97 mV/V until the reset switch's gate lines were guarded (finding ER6, core layout notes). With the core and the OTA alone extracted it was 1.17 mV/V; the other three blocks added 0.2 mV/V. The enabled supply current rose by 0.12 uA with the power gating's wiring until its synchroniser's clock was stopped once the reset is released (power-gating notes). The shunts of 1 TOhm that the whole-macro decks now set for their operating points (bench notes) moved VREF at tt from 619.78 mV to 619.96 mV and the ripple from 0.98 mV to 1.01 mV between the CI runs of commits 8dac880 and b327f5e; the cause of that shift was not traced.
 
 ### Settling over cycles and the clock range
 
@@ -89,6 +97,8 @@ Each hold phase at the slow corner leaves 0.12 of the error it starts with, so V
 The same runs at ss, 1.32 V and 85 C gave 1.03 mV and 1.07 mV of ripple at 0.83 and 0.91 MHz, and 1.20 mV and 1.29 mV at 1.05 and 1.11 MHz. The first cycle after READY is the cycle mean's distance from the final value; above 1 MHz it is bounded from below by the last cycle of the record, which still moved. The macro is therefore specified for CLK from 0.83 MHz to 1.0 MHz. Only the startup bench was run at the ends of that range, and only at the slow corner and its hot crossing; the other benches run at 1 MHz.
 
 ### Crossings of the ranges
+
+None of the runs in this section and the next had the bias cell, the hold stage or the power gating extracted; they were made before those blocks were drawn.
 
 The tables below were run on the designs before this round's changes to the OTA, the hold switch, the core's layout and the power gating (the commits are in each block's notes). Since then the OTA's gain at the two crossings was run again on commit 4318cd8 (68.94 dB at ff, 1.08 V and 0 C, and 66.60 dB at ss, 1.32 V and 85 C, boosted gain above 61 dB), the reset timer at the crossings on commit c6c0d4f (power-gating notes), and the two start-up crossings are rows of every CI run (table above). The others have not been run again.
 
@@ -134,14 +144,14 @@ Before the power gating held the node `por_p` of its reset's Schmitt trigger (fi
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD | supply | 1.08 V to 1.32 V, always on |
-| VSS | supply | ground |
-| EN | input | enable, taken at the next falling CLK edge (up to one clock later), cleared at once |
-| CLK | input | 0.83 MHz to 1.0 MHz clock, may run while EN is low |
-| VREF | output | 620 mV, drives 2 pF and a comparator input |
-| READY | output | high once VREF is valid, low while off |
+| Pin | Direction | Layer and edge | Function |
+|---|---|---|---|
+| VDD | supply | Metal4, bottom | 1.08 V to 1.32 V, always on |
+| VSS | supply | Metal5, bottom | ground |
+| EN | input | Metal3, bottom | enable, taken at the next falling CLK edge (up to one clock later), cleared at once |
+| CLK | input | Metal3, bottom | 0.83 MHz to 1.0 MHz clock, may run while EN is low |
+| VREF | output | Metal5, left | 620 mV, drives 2 pF and a comparator input |
+| READY | output | Metal3, bottom | high once VREF is valid, low while off |
 
 The datasheet gives the operating range and what VREF and READY do when CLK stops or VDD drops.
 
@@ -189,71 +199,81 @@ The project needs the `signoff` command. CI builds everything from source and ru
 
 ## Simulation time
 
-CI must finish the whole of `.ci/run` within 25 minutes and 100 CPU minutes on this machine (wall and user time of `time bash .ci/run` on a clean clone with an empty HOME), so that a machine of 2 cores at half the speed still ends inside CI's 120 minutes, and every bench's time-out must be at least three times its longest run in the CI log. The latest whole run is attempt 3 below: 19 min 27.6 s and 136.6 CPU minutes, SIGNOFF PASS for every configuration with every planted fault caught. The CPU budget is not met after three recorded attempts, and the best figure stands here with what each attempt changed.
+CI must finish the whole of `.ci/run` within 25 minutes and 100 CPU minutes on this machine (wall and user time of `time bash .ci/run` on a clean clone with an empty HOME), so that a machine of 2 cores at half the speed still ends inside CI's 120 minutes, and every bench's time-out must be at least three times its longest run in the CI log. The latest whole run is attempt 3 of this round below: 34 min 10.3 s and 233.8 CPU minutes, SIGNOFF PASS for every configuration with every planted fault caught. Neither budget is met. With all five blocks extracted every whole-macro run takes about 1.6 times its CPU of the previous round (a mismatch sample 141 s against 89 s, a tempco run at tt 162 s against 118 s), because the extracted power gating, bias cell and hold stage add some 1,000 wiring capacitors to the matrix, 719 of them in the power gating, and the configurations of the drawn blocks and the assembled macro add about 30 CPU minutes of their own. The CPU budget was already missed after three attempts in the previous round (best 136.6 minutes), and the attempts of this round are below.
 
 | Attempt | Commit | Wall | CPU | Result | What changed before it |
 |---|---|---|---|---|---|
-| 1 | c846018 | 29 min 31.8 s | 165.8 min | SIGNOFF FAIL: the biasstart deck lacked the new clock parameter (bench notes); a solver comparison shared the machine | tempco as five parallel runs, `reltol=2e-4` in every whole-macro deck, the records for the settled final value, READY's load |
-| 2 | 38464e1 | 19 min 54.6 s | 141.8 min | SIGNOFF FAIL: under the trapezoidal rule a tempco run, the line run at tt and one mismatch sample stopped with "timestep too small" | the trapezoidal rule in every whole-macro deck, the clock parameter in `drive.spice`, time-outs from attempt 1 |
-| 3 | 30195f7 | 19 min 27.6 s | 136.6 min | passed, with the figures of the Results section | gear again in the decks on the RTL sequencer; the cores shared among the configurations (`-j`), so that no more simulations run than there are cores |
-| before | 129a494 | 24 min 43 s | 173.2 min | passed on this machine; 49 min 39 s and 357 CPU minutes and SIGNOFF FAIL on another (finding ER1) | |
+| 1 | 8dac880 | 34 min 4 s | 249.8 min | SIGNOFF FAIL: the line run at tt lost its operating point; the model bench at slow took a resolved singular-matrix warning for a failure | the three blocks drawn and extracted, the macro assembled, its configuration, the supply and dropout decks without KLU; the drawn configurations run beside the rest, one core each |
+| 2 | b327f5e | 38 min 54 s | 211.1 min | SIGNOFF FAIL: the dropout run at fast lost its operating point under KLU | shunts of 1 TOhm for the operating points, KLU back in the supply and dropout decks, the drawn configurations in two queues on one core each, the macro's rows on four cores |
+| 3 | 0bcec6d | 34 min 10.3 s | 233.8 min | passed, with the figures of the Results section | the dropout deck on the default solver; the macro's rows on five cores |
+| before | 30195f7 | 19 min 27.6 s | 136.6 min | passed (attempt 3 of the previous round) | |
 
-Each ngspice run prints its own CPU and wall time at the end of its log (`benches/run_time.sh`), and `make run-times RUNS=build/signoff` adds them up by bench and corner. From the run of attempt 3:
+Each ngspice run prints its own CPU and wall time at the end of its log (`benches/run_time.sh`), and `make run-times RUNS=build/signoff` adds them up by bench and corner. From the run of attempt 3 of this round:
 
 | Configuration | Bench | Corner | Runs | CPU (s) | Longest run, wall (s) |
 |---|---|---|---|---|---|
 | vref | bias_dc | fast | 1 | 1 | 1 |
-| vref | bias_dc | slow | 1 | 1 | 1 |
+| vref | bias_dc | slow | 1 | 2 | 2 |
 | vref | bias_dc | tt | 1 | 1 | 1 |
-| vref | biasstart | fast | 1 | 6 | 6 |
-| vref | biasstart | slow | 1 | 8 | 8 |
-| vref | biasstart | tt | 1 | 7 | 7 |
+| vref | biasstart | fast | 1 | 12 | 12 |
+| vref | biasstart | slow | 1 | 18 | 18 |
+| vref | biasstart | tt | 1 | 11 | 11 |
 | vref | flow | tt | 0 | no ngspice run | |
-| vref | line | fast | 1 | 168 | 190 |
-| vref | line | slow | 1 | 199 | 220 |
-| vref | line | tt | 1 | 169 | 171 |
+| vref | line | fast | 1 | 276 | 276 |
+| vref | line | slow | 1 | 281 | 281 |
+| vref | line | tt | 1 | 282 | 282 |
 | vref | logic | tt | 0 | no ngspice run | |
-| vref | loopgain | fast | 1 | 24 | 24 |
-| vref | loopgain | slow | 1 | 32 | 32 |
-| vref | loopgain | tt | 1 | 25 | 26 |
-| vref | model | fast | 7 | 149 | 108 |
-| vref | model | slow | 7 | 162 | 121 |
-| vref | model | tt | 7 | 166 | 103 |
-| vref | modelfit | tt | 6 | 77 | 62 |
-| vref | pgate_enable | fast | 1 | 53 | 53 |
-| vref | pgate_enable | slow | 1 | 66 | 66 |
-| vref | pgate_enable | tt | 1 | 51 | 52 |
-| vref | shutdown | fast | 1 | 74 | 75 |
-| vref | startup | fast | 1 | 102 | 259 |
-| vref | startup | fast temp 0 vdd 1.08 | 1 | 80 | 80 |
-| vref | startup | slow | 1 | 121 | 292 |
-| vref | startup | slow temp 85 vdd 1.32 | 1 | 79 | 79 |
-| vref | startup | tt | 1 | 100 | 270 |
-| vref | startup | tt, mismatch samples | 30 | 2673 | 321 |
-| vref | supply | tt | 1 | 207 | 229 |
-| vref | tempco | fast | 5 | 522 | 276 |
-| vref | tempco | slow | 5 | 542 | 284 |
-| vref | tempco | tt | 5 | 588 | 347 |
-| vref, fault q1_feed_on_q8 | modelfit | tt | 6 | 69 | 54 |
+| vref | loopgain | fast | 1 | 34 | 34 |
+| vref | loopgain | slow | 1 | 43 | 43 |
+| vref | loopgain | tt | 1 | 32 | 32 |
+| vref | model | fast | 7 | 212 | 149 |
+| vref | model | slow | 7 | 230 | 160 |
+| vref | model | tt | 7 | 305 | 155 |
+| vref | modelfit | tt | 6 | 154 | 119 |
+| vref | pgate_enable | fast | 1 | 126 | 126 |
+| vref | pgate_enable | slow | 1 | 200 | 201 |
+| vref | pgate_enable | tt | 1 | 137 | 162 |
+| vref | shutdown | fast | 1 | 100 | 100 |
+| vref | startup | fast | 1 | 144 | 312 |
+| vref | startup | fast temp 0 vdd 1.08 | 1 | 113 | 113 |
+| vref | startup | slow | 1 | 166 | 364 |
+| vref | startup | slow temp 85 vdd 1.32 | 1 | 113 | 113 |
+| vref | startup | tt | 1 | 272 | 522 |
+| vref | startup | tt, mismatch samples | 30 | 4218 | 260 |
+| vref | supply | tt | 1 | 286 | 307 |
+| vref | tempco | fast | 5 | 807 | 280 |
+| vref | tempco | slow | 5 | 817 | 362 |
+| vref | tempco | tt | 5 | 810 | 381 |
+| vref, fault q1_feed_on_q8 | modelfit | tt | 6 | 82 | 62 |
 | vref, fault seq_binary_count | logic | tt | 0 | no ngspice run | |
-| vref_core | core | fast | 1 | 6 | 15 |
-| vref_core | core | slow | 1 | 6 | 15 |
-| vref_core | core | tt | 1 | 6 | 14 |
-| vref_core, fault cb_old_count | core | fast | 1 | 5 | 13 |
-| vref_core, fault cb_old_count | core | slow | 1 | 6 | 15 |
-| vref_core, fault cb_old_count | core | tt | 1 | 5 | 14 |
-| vref_ota | ota_open | fast | 1 | 1 | 2 |
-| vref_ota | ota_open | slow | 1 | 2 | 6 |
+| vref_bias | bias_dc | fast | 1 | 1 | 3 |
+| vref_bias | bias_dc | slow | 1 | 2 | 4 |
+| vref_bias | bias_dc | tt | 1 | 2 | 4 |
+| vref_core | core | fast | 1 | 7 | 15 |
+| vref_core | core | slow | 1 | 7 | 14 |
+| vref_core | core | tt | 1 | 8 | 17 |
+| vref_core, fault cb_old_count | core | fast | 1 | 6 | 13 |
+| vref_core, fault cb_old_count | core | slow | 1 | 6 | 14 |
+| vref_core, fault cb_old_count | core | tt | 1 | 6 | 11 |
+| vref_macro | macro_start | tt | 1 | 289 | 492 |
+| vref_ota | ota_open | fast | 1 | 1 | 3 |
+| vref_ota | ota_open | slow | 1 | 3 | 7 |
 | vref_ota | ota_open | tt | 1 | 2 | 5 |
-| vref_supply | dropout | fast | 1 | 391 | 415 |
-| vref_supply | dropout | slow | 1 | 399 | 567 |
-| vref_supply | dropout | tt | 1 | 389 | 556 |
-| vref_supply | powerup | fast | 1 | 95 | 95 |
-| vref_supply | powerup | slow | 1 | 88 | 88 |
-| vref_supply | powerup | tt | 1 | 92 | 92 |
-| all | | | 115 | 8017 | |
+| vref_pgate | pgate_enable | fast | 1 | 125 | 125 |
+| vref_pgate | pgate_enable | slow | 1 | 221 | 272 |
+| vref_pgate | pgate_enable | tt | 1 | 183 | 366 |
+| vref_sh | sh_droop | fast | 1 | 1 | 1 |
+| vref_sh | sh_droop | slow | 1 | 1 | 1 |
+| vref_sh | sh_droop | tt | 1 | 1 | 1 |
+| vref_supply | dropout | fast | 1 | 713 | 740 |
+| vref_supply | dropout | slow | 1 | 732 | 1027 |
+| vref_supply | dropout | tt | 1 | 692 | 979 |
+| vref_supply | powerup | fast | 1 | 135 | 135 |
+| vref_supply | powerup | slow | 1 | 168 | 168 |
+| vref_supply | powerup | tt | 1 | 148 | 148 |
+| all | | | 125 | 13743 | |
 
-The CPU time of the ngspice runs adds up to 133.6 CPU minutes of the run's 136.6; the rest is the build, the sequencer's place and route, extraction, DRC, LVS and the tests. The time-outs (`minutes`) are set from the longest run of each bench in the run of attempt 1, which ran with another simulation job on the machine and so took the longest: the startup bench 40 minutes (longest run 704 s), tempco 35 (582 s), dropout 75 (1,399 s), and the default of 30 minutes elsewhere (at most 521 s).
+The CPU time of the ngspice runs adds up to 229.1 CPU minutes of the run's 233.8; the rest is the build, the sequencer's place and route, extraction, DRC, LVS and the tests. The longest runs under CI's load, against their time-outs (`minutes`, three times the longest run at least): dropout 1,027 s (75 minutes), startup 522 s (40), the macro's flat extraction 492 s (the default 30), tempco 381 s for its longest temperature (35), pgate_enable 366 s and supply 307 s (30 each). On a machine of 2 cores at half this speed the run would take about 4 hours, which CI's 120 minutes do not allow.
 
 ### Where a start-up run spends its time
 

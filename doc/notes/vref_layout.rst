@@ -21,8 +21,8 @@ vref_bias         under the OTA at the left edge, mirrored top to bottom, so tha
 vref_sh           right of the bias cell, mirrored, so that its input and ph3 face the
                   vertical channel and VREF faces the bias cell
 vref_seq          under the core's right half, pins placed by ``flow/pnr/io.tcl``
-vref_pgate        along the bottom edge, mirrored, with its clock, reset and ready outputs
-                  under the sequencer
+vref_pgate        along the bottom edge, mirrored, with its clock output under the sequencer
+                  and its reset and ready ports on the channel above it
 ================  ==========================================================================
 
 Routing

@@ -24,8 +24,6 @@ BLOCKS = {
     "vref_bias": pya.DCplxTrans(1, 0, True, -40.0, -55.0),
     "vref_pgate": pya.DCplxTrans(1, 180, True, 199.4, -210.0),
 }
-INSTANCES = {"vref_core": "xcore", "vref_ota": "xota", "vref_sh": "xsh", "vref_seq": "xseq", "vref_bias": "xbias",
-             "vref_pgate": "xpgate"}
 
 LAYERS = {
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0),
@@ -258,8 +256,8 @@ via(ota_vdda[0], GAP_OTA["VDDA"], "m4", "m5")
 
 # Hold stage rails at their right ends, from the side channel
 for name, row in (("VSS", 0.6), ("VDDA", 13.4)):
-    x = 95.0
-    y = -93.0 + row
+    end = BLOCKS["vref_sh"] * pya.DPoint(0, row)
+    x, y = round(end.x, 3), round(end.y, 3)
     wire("m2", [(x - 0.3, y), (SIDE[name], y)], 0.6)
     via(SIDE[name], y, "m2", "m4")
     wire("m4", [(SIDE[name], y), (SIDE[name], BOTTOM[name])])

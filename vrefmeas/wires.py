@@ -42,7 +42,7 @@ def instances(top):
     found = []
     for line in Path(top).read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].lower().startswith("x") and not fields[-1].startswith("C=") and fields[-1].startswith("vref_"):
+        if fields and fields[0].lower().startswith("x") and fields[-1].startswith("vref_"):
             found.append((fields[0].lower(), fields[-1], [net.lower() for net in fields[1:-1]]))
     return found
 
@@ -121,14 +121,14 @@ def main(argv=None):
         count = 0
         for net, to_ground, to_inner, couplings in rows:
             load = to_ground + to_inner
-            if load > 0.005 and net not in ("vdd",):
+            if load > 0.005 and net != "vdd":
                 count += 1
                 print(f"xw{count} {names.get(net, net)} VSS cparasitic C={load:.2f}f")
         seen = set()
         for net, _, _, couplings in rows:
             for other, value in sorted(couplings.items()):
                 pair = tuple(sorted((net, other)))
-                if value >= args.spice and pair not in seen and "vdd" not in pair and not set(pair) & GROUND:
+                if value >= args.spice and pair not in seen and "vdd" not in pair:
                     seen.add(pair)
                     count += 1
                     print(f"xw{count} {names.get(pair[0], pair[0])} {names.get(pair[1], pair[1])} cparasitic C={value:.2f}f")

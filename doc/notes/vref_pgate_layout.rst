@@ -55,7 +55,7 @@ above the vdd_ok line.
 
 Every diffusion of the rows and the headers lies under a ThickGateOx region of its row, and the
 taps stay outside them. Metal5 and TopMetal1 are used only for the capacitor plates, their tabs
-and their bottom-plate vias, so the lead's Metal5 is free only right of the capacitors.
+and their bottom-plate vias, so the macro's wires find Metal5 free only right of the capacitors.
 
 Ports
 -----

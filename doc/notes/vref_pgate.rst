@@ -55,9 +55,11 @@ second rising clk_g edge after pon, 1.5 us after pon with a 50 % duty clock, and
 switching once it has risen. The falling edge that clk_sync makes when second_q rises during a
 high clk_g is ignored by the rising-edge flops.
 
-When EN falls, the latch clear acts at once and pon, rst_n and READY fall within 11 ns. The
-strong pull-up of the header driver turns the headers off, and VDDA and VDDD discharge through
-their loads and the weak NMOS devices.
+When EN falls, the latch clear acts at once. On the extracted block pon, rst_n and READY fall
+10.1 ns, 18.8 ns and 13.2 ns after EN at tt and 19.7 ns, 37.6 ns and 26.4 ns at the slow corner
+(layout notes, section Results); the table below is the schematic's, whose nodes carry no
+wiring. The strong pull-up of the header driver turns the headers off, and VDDA and VDDD
+discharge through their loads and the weak NMOS devices.
 
 READY is a NAND of ready_raw and pon followed by an inverter, both on VDD. The pon NMOS is next
 to VSS and its PMOS is in parallel with that of ready_raw. With pon low there is no path to VSS
@@ -138,11 +140,11 @@ rppd switched in by an NMOS from 4 us to 7 us (the burst), and a kit inverter th
 sets ready_raw, and an rhigh load of 2 uA. The row ``enable_rails`` holds the time from the
 latching CLK edge (the falling CLK edge that sets the latch, at 1.5025 us) to VDDA within 5 % of
 VDD to one clock period. A second run of the deck enables with EN rising 20 ns after a falling
-CLK edge, so that EN waits almost a whole clock for the latch. The figures are from commit
-c6c0d4f.
+CLK edge, so that EN waits almost a whole clock for the latch. The figures are from the
+schematic at commit c6c0d4f, before the block was drawn.
 
 ==============================================  =========  =========  =========
-Enable run                                      tt         ss         ff
+Enable run, schematic                           tt         ss         ff
 ==============================================  =========  =========  =========
 pon rises (CLK falls at 1.5025 us)              1.5099 us  1.5154 us  1.5078 us
 VDDA within 1 % of VDD                          1.696 us   1.861 us   1.631 us

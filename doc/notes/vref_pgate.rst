@@ -56,9 +56,9 @@ switching once it has risen. The falling edge that clk_sync makes when second_q 
 high clk_g is ignored by the rising-edge flops.
 
 When EN falls, the latch clear acts at once. On the extracted block pon, rst_n and READY fall
-10.1 ns, 18.8 ns and 13.2 ns after EN at tt and 19.7 ns, 37.6 ns and 26.4 ns at the slow corner
-(layout notes, section Results); the table below is the schematic's, whose nodes carry no
-wiring. The strong pull-up of the header driver turns the headers off, and VDDA and VDDD
+10.15 ns, 18.80 ns and 13.28 ns after EN at tt and 19.72 ns, 37.60 ns and 26.45 ns at the slow
+corner (pgate_enable bench in the CI run of commit 0a7ef45); the table below is the
+schematic's, whose nodes carry no wiring. The strong pull-up of the header driver turns the headers off, and VDDA and VDDD
 discharge through their loads and the weak NMOS devices.
 
 READY is a NAND of ready_raw and pon followed by an inverter, both on VDD. The pon NMOS is next

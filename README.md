@@ -199,13 +199,14 @@ The project needs the `signoff` command. CI builds everything from source and ru
 
 ## Simulation time
 
-CI must finish the whole of `.ci/run` within 25 minutes and 100 CPU minutes on this machine (wall and user time of `time bash .ci/run` on a clean clone with an empty HOME), so that a machine of 2 cores at half the speed still ends inside CI's 120 minutes, and every bench's time-out must be at least three times its longest run in the CI log. The latest whole run is attempt 3 of this round below: 34 min 10.3 s and 233.8 CPU minutes, SIGNOFF PASS for every configuration with every planted fault caught. Neither budget is met. With all five blocks extracted every whole-macro run takes about 1.6 times its CPU of the previous round (a mismatch sample 141 s against 89 s, a tempco run at tt 162 s against 118 s), because the extracted power gating, bias cell and hold stage add some 1,000 wiring capacitors to the matrix, 719 of them in the power gating, and the configurations of the drawn blocks and the assembled macro add about 30 CPU minutes of their own. The CPU budget was already missed after three attempts in the previous round (best 136.6 minutes), and the attempts of this round are below.
+CI must finish the whole of `.ci/run` within 25 minutes and 100 CPU minutes on this machine (wall and user time of `time bash .ci/run` on a clean clone with an empty HOME), so that a machine of 2 cores at half the speed still ends inside CI's 120 minutes, and every bench's time-out must be at least three times its longest run in the CI log. The latest whole run is that of commit 0a7ef45, which changed only the datasheet and the power-gating notes after attempt 3 of this round below: 32 min 11.3 s and 216.8 CPU minutes, SIGNOFF PASS for every configuration with every planted fault caught, 131 tests passed and signoff/pending empty. Its longest runs under CI's load, against their time-outs: dropout 978 s (75 minutes), startup 446 s (40), macro_start 430 s (the default 30), tempco 300 s for its longest temperature (35) and pgate_enable 288 s (30). Neither budget is met. With all five blocks extracted every whole-macro run takes about 1.6 times its CPU of the previous round (a mismatch sample 141 s against 89 s, a tempco run at tt 162 s against 118 s), because the extracted power gating, bias cell and hold stage add some 1,000 wiring capacitors to the matrix, 719 of them in the power gating, and the configurations of the drawn blocks and the assembled macro add about 30 CPU minutes of their own. The CPU budget was already missed after three attempts in the previous round (best 136.6 minutes), and the attempts of this round are below.
 
 | Attempt | Commit | Wall | CPU | Result | What changed before it |
 |---|---|---|---|---|---|
 | 1 | 8dac880 | 34 min 4 s | 249.8 min | SIGNOFF FAIL: the line run at tt lost its operating point; the model bench at slow took a resolved singular-matrix warning for a failure | the three blocks drawn and extracted, the macro assembled, its configuration, the supply and dropout decks without KLU; the drawn configurations run beside the rest, one core each |
 | 2 | b327f5e | 38 min 54 s | 211.1 min | SIGNOFF FAIL: the dropout run at fast lost its operating point under KLU | shunts of 1 TOhm for the operating points, KLU back in the supply and dropout decks, the drawn configurations in two queues on one core each, the macro's rows on four cores |
 | 3 | 0bcec6d | 34 min 10.3 s | 233.8 min | passed, with the figures of the Results section | the dropout deck on the default solver; the macro's rows on five cores |
+| after | 0a7ef45 | 32 min 11.3 s | 216.8 min | passed | documents only: the datasheet's and the power-gating notes' turn-off delays |
 | before | 30195f7 | 19 min 27.6 s | 136.6 min | passed (attempt 3 of the previous round) | |
 
 Each ngspice run prints its own CPU and wall time at the end of its log (`benches/run_time.sh`), and `make run-times RUNS=build/signoff` adds them up by bench and corner. From the run of attempt 3 of this round:

@@ -58,7 +58,7 @@ The corners are tt (typical devices, 1.2 V, 27 C), slow (ss devices, worst-case 
 | Bias cell within 1 % of its current | 3.9 us to 4.3 us after EN | biasstart bench |
 | VREF within 0.5 % of its final value | 8.72 us, 12.88 us and 5.84 us after EN (tt, slow and fast) | startup bench |
 | READY rising | 17.5 clock periods after the latching edge (four cycles of the sequencer after its reset releases), so at most 18.5 us after EN at 1 MHz, as in the benches, whose EN waits a whole clock for that edge | startup bench |
-| EN falling to READY low | 8.7 ns, 13.2 ns and 26.4 ns (fast, tt and slow) | pgate_enable bench on the extracted power gating (power-gating layout notes, section Results) |
+| EN falling to READY low | 8.74 ns, 13.28 ns and 26.45 ns (fast, tt and slow) | pgate_enable bench on the extracted power gating, `ready_fall_ns`, in the CI run of commit 0a7ef45 |
 
 The first three cycles run with the OTA boosted. When READY rises, VREF is within 0.07 % of its final value at worst, and every later cycle mean within 0.18 mV (row settled_after_ready).
 

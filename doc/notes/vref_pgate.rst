@@ -57,9 +57,9 @@ high clk_g is ignored by the rising-edge flops.
 
 When EN falls, the latch clear acts at once. On the extracted block pon, rst_n and READY fall
 10.15 ns, 18.80 ns and 13.28 ns after EN at tt and 19.72 ns, 37.60 ns and 26.45 ns at the slow
-corner (pgate_enable bench in the CI run of commit 0a7ef45); the table below is the
-schematic's, whose nodes carry no wiring. The strong pull-up of the header driver turns the headers off, and VDDA and VDDD
-discharge through their loads and the weak NMOS devices.
+corner (pgate_enable bench in the CI run of commit 0a7ef45). The strong pull-up of the header
+driver turns the headers off, and VDDA and VDDD discharge through their loads and the weak NMOS
+devices.
 
 READY is a NAND of ready_raw and pon followed by an inverter, both on VDD. The pon NMOS is next
 to VSS and its PMOS is in parallel with that of ready_raw. With pon low there is no path to VSS
@@ -140,8 +140,8 @@ rppd switched in by an NMOS from 4 us to 7 us (the burst), and a kit inverter th
 sets ready_raw, and an rhigh load of 2 uA. The row ``enable_rails`` holds the time from the
 latching CLK edge (the falling CLK edge that sets the latch, at 1.5025 us) to VDDA within 5 % of
 VDD to one clock period. A second run of the deck enables with EN rising 20 ns after a falling
-CLK edge, so that EN waits almost a whole clock for the latch. The figures are from the
-schematic at commit c6c0d4f, before the block was drawn.
+CLK edge, so that EN waits almost a whole clock for the latch. The figures are from commit
+c6c0d4f, before the block was drawn.
 
 ==============================================  =========  =========  =========
 Enable run, schematic                           tt         ss         ff
